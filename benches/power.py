@@ -1,0 +1,43 @@
+"""Converter power over one conversion, transistors plus the routed logic."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from coresim import CONVERSION, ROOT, Step, first_conversion_start, simulate
+
+SOURCES = {"vdd": None, "vrefp": 1.10, "vrefn": 0.50, "vcm": 0.80, "vcmi": 0.50, "vrp": 0.88, "vrn": 0.72}
+LOGIC_REPORT = ROOT / "build" / "flow" / "logic_power_mw.txt"
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    steps = [Step(0.31, 0, 0), Step(-0.27, 0, 0)]
+    currents = " ".join(f"i({name})" for name in SOURCES)
+    _, _ = simulate(steps, "power over one conversion", control=f"wrdata power.txt {currents}")
+    data = np.loadtxt(Path(os.environ["SIGNOFF_DIR"]) / "power.txt")
+    time = data[:, 0]
+    start = first_conversion_start() + CONVERSION
+    window = (time >= start) & (time <= start + CONVERSION)
+    if window.sum() < 100:
+        raise SystemExit("too few time points in the measured conversion")
+    total = 0.0
+    for index, (name, volts) in enumerate(SOURCES.items()):
+        level = vdd if volts is None else volts
+        # Power delivered by a source is -V*I in ngspice's sign convention
+        watts = -level * np.trapezoid(data[window, 2 * index + 1], time[window]) / (time[window][-1] - time[window][0])
+        print(f"{name}: {watts * 1e3:.4f} mW")
+        total += watts
+    print(f"analog_mw = {total * 1e3:.4f}")
+
+    # Add the logic's power from the flow's report, which must exist
+    if not LOGIC_REPORT.exists():
+        raise SystemExit(f"{LOGIC_REPORT} is missing: the logic's power comes from the flow's report, so power_mw is not given")
+    logic = float(LOGIC_REPORT.read_text().split()[0])
+    print(f"logic_mw = {logic:.4f}")
+    print(f"power_mw = {total * 1e3 + logic:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""Pigmet measurement and tester code."""
