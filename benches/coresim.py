@@ -129,7 +129,8 @@ Araw [draw_valid draw_first draw_r draw_f2 draw_f1 draw_d2 draw_d1] [raw_valid r
 .control
 set num_threads=1
 save {nodes} i(vdd) i(vrefp) i(vrefn) i(vcm) i(vcmi) i(vrp) i(vrn)
-tran 0.1n {stop:.4e} 0 0.1n
+option klu
+tran 1n {stop:.4e}
 wrdata samples.txt {' '.join(f'v({node})' for node in ['clk', 'outp', 'outn', *RAW])}
 .endc
 .end

@@ -32,10 +32,11 @@ module pigmet_sequencer (
   logic        primed;
 
   // Count periods on the rising edge
+  // Reset holds the loop in track and transfer, which keep the residue within range.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       period <= 4'(CYCLES);
-      xfer   <= 1'b0;
+      xfer   <= 1'b1;
     end else begin
       period <= (period == 4'(CYCLES)) ? 4'd1 : period + 4'd1;
       xfer   <= (period == 4'(CYCLES));

@@ -1,0 +1,132 @@
+"""Tests of the decision-time window fit."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pigmet.window import Window, fit_window, sample_at_strobes, widest_width
+
+CASES = Path(__file__).parent / "cases"
+
+
+def synthetic_flags(centre, vp, noise, pitch=0.25e-3, span=10e-3, repeat=40, seed=3):
+    rng = np.random.default_rng(seed)
+    level = np.repeat(np.round(centre + np.arange(-span, span + pitch / 2, pitch), 7), repeat)
+    flag = (np.abs(level + rng.normal(0.0, noise, level.size) - centre) < vp).astype(float)
+    return level, flag
+
+
+def read_case():
+    table = np.loadtxt(CASES / "window_flags_two_thresholds.csv", delimiter=",", skiprows=1)
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def test_known_window():
+    print("fitting a 3 mV window at 150.3 mV with 0.5 mV noise")
+    level, flag = synthetic_flags(0.1503, 3e-3, 0.5e-3)
+    window = fit_window(level, flag, expected=0.15)
+    assert window.vp == pytest.approx(3e-3, abs=0.15e-3)
+    assert window.centre == pytest.approx(0.1503, abs=0.15e-3)
+    assert window.sigma == pytest.approx(0.5e-3, abs=0.2e-3)
+
+
+def test_halved_window_is_told_apart():
+    print("fitting a 1.5 mV window, which must not pass for 3 mV")
+    level, flag = synthetic_flags(-0.1497, 1.5e-3, 0.5e-3)
+    window = fit_window(level, flag, expected=-0.15)
+    assert window.vp == pytest.approx(1.5e-3, abs=0.15e-3)
+    assert abs(window.vp - 3e-3) > 1e-3
+
+
+def test_recorded_case():
+    print("fitting both columns of the recorded case")
+    level, flag1, flag2 = read_case()
+    low = level < 0
+    first = fit_window(level[low], flag1[low], expected=-0.15)
+    second = fit_window(level[~low], flag2[~low], expected=0.15)
+    assert first.vp == pytest.approx(3e-3, abs=0.25e-3)
+    assert first.centre == pytest.approx(-0.1512, abs=0.25e-3)
+    assert second.vp == pytest.approx(2e-3, abs=0.25e-3)
+    assert second.centre == pytest.approx(0.1494, abs=0.25e-3)
+
+
+def test_swapped_flag_columns_raise():
+    print("swapping F1 and F2")
+    level, flag1, flag2 = read_case()
+    low = level < 0
+    with pytest.raises(ValueError):
+        fit_window(level[low], flag2[low], expected=-0.15)
+    with pytest.raises(ValueError):
+        fit_window(level[~low], flag1[~low], expected=0.15)
+
+
+def test_wrong_threshold_raises():
+    print("fitting the +1/4 window against the -1/4 threshold")
+    level, flag = synthetic_flags(0.1503, 3e-3, 0.5e-3)
+    with pytest.raises(ValueError):
+        fit_window(level, flag, expected=-0.15)
+
+
+def test_swapped_arguments_raise():
+    print("passing flags as levels")
+    level, flag = synthetic_flags(0.1503, 3e-3, 0.5e-3)
+    with pytest.raises(ValueError):
+        fit_window(flag, level)
+
+
+def test_no_flags_raise():
+    print("fitting a run that never flagged")
+    level, flag = synthetic_flags(0.15, 3e-3, 0.5e-3)
+    with pytest.raises(ValueError, match="no decision"):
+        fit_window(level, np.zeros_like(flag))
+
+
+def test_window_at_range_end_raises():
+    print("fitting a window that runs off the staircase")
+    level, flag = synthetic_flags(0.15, 3e-3, 0.5e-3)
+    with pytest.raises(ValueError):
+        fit_window(level, np.where(level < 0.1535, 1.0, flag))
+
+
+@pytest.mark.parametrize(
+    "level, flag",
+    [
+        ([], []),
+        ([0.1, 0.2, 0.3], [0, 1]),
+        ([0.1, np.nan, 0.3, 0.4, 0.5], [0, 1, 1, 0, 0]),
+        (["a", "b", "c", "d", "e"], [0, 1, 1, 0, 0]),
+        ([[0.1, 0.2], [0.3, 0.4]], [0, 1]),
+        ([0.1, 0.2, 0.3, 0.4, 0.5], [0, 1, 2, 0, 0]),
+    ],
+)
+def test_garbled_input_raises(level, flag):
+    print(f"rejecting garbled input {level!r}")
+    with pytest.raises(ValueError):
+        fit_window(level, flag)
+
+
+def test_widest_width_either_order():
+    print("picking the wider window in both orders")
+    narrow = Window(-0.152, -0.148, 0.5e-3, 41, 123)
+    wide = Window(0.145, 0.155, 0.5e-3, 41, 123)
+    assert widest_width([narrow, wide]) == pytest.approx(10e-3)
+    assert widest_width([wide, narrow]) == pytest.approx(10e-3)
+    with pytest.raises(ValueError):
+        widest_width([])
+
+
+def test_sample_at_strobes():
+    print("sampling a flag 20 ns after each strobe")
+    time = np.arange(0, 400e-9, 0.1e-9)
+    strobe = np.where((time % 50e-9) < 25e-9, 1.8, 0.0)
+    strobe[time < 50e-9] = 0.0
+    flag = np.where((time // 50e-9) % 2 == 1, 1.8, 0.0)
+    crossing, samples = sample_at_strobes(time, strobe, [flag], 0.9, 20e-9)
+    assert crossing.size == 7
+    assert crossing[0] == pytest.approx(50e-9, abs=0.1e-9)
+    assert list(samples[:, 0] > 0.9) == [True, False, True, False, True, False, True]
+    with pytest.raises(ValueError):
+        sample_at_strobes(time, np.zeros_like(time), [flag], 0.9, 20e-9)
+    with pytest.raises(ValueError):
+        sample_at_strobes(time, strobe, [flag[:-1]], 0.9, 20e-9)
