@@ -16,7 +16,7 @@ from pigmet.codes import CYCLES, split_conversions  # noqa: E402
 PERIOD = 50e-9
 CONVERSION = CYCLES * PERIOD
 FIRST_EDGE = 5e-9
-RESET_PERIODS = 20
+RESET_PERIODS = 40
 VCM, VCMI, VREFP, VREFN = 0.80, 0.50, 1.10, 0.50
 VR = 0.160
 IBIAS = 10e-6
