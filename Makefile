@@ -8,8 +8,8 @@ RTL := rtl/pigmet_cosim.sv rtl/pigmet_sequencer.sv
 
 # Convert a few DC inputs at typical and print codes and flags
 all: cosim
-	signoff sim signoff/pigmet.toml sweep --corner tt
-	@cat build/signoff/pigmet.sim.sweep/spec/sweep/tt/command.log
+	signoff sim signoff/pigmet.toml convert --corner tt
+	@cat build/signoff/pigmet.sim.convert/spec/convert/tt/command.log
 
 # Build the sequencer for ngspice's d_cosim
 # vlnggen names its library after a .v source, so with .sv sources it writes a bare .so.
@@ -25,6 +25,7 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 signoff: cosim
+	@echo "pending rows:" && cat signoff/pending
 	signoff run signoff/pigmet.toml
 
 test: cosim pytest signoff

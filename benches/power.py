@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from coresim import CONVERSION, ROOT, Step, first_conversion_start, simulate
+from pigmet.power import average_power
 
 SOURCES = {"vdd": None, "vrefp": 1.10, "vrefn": 0.50, "vcm": 0.80, "vcmi": 0.50, "vrp": 0.88, "vrn": 0.72}
 LOGIC_REPORT = ROOT / "build" / "flow" / "logic_power_mw.txt"
@@ -17,18 +18,14 @@ def main():
     currents = " ".join(f"i({name})" for name in SOURCES)
     _, _ = simulate(steps, "power over one conversion", control=f"wrdata power.txt {currents}")
     data = np.loadtxt(Path(os.environ["SIGNOFF_DIR"]) / "power.txt")
-    time = data[:, 0]
+    if data.ndim != 2 or data.shape[1] != 2 * len(SOURCES):
+        raise SystemExit(f"power.txt has shape {data.shape}")
     start = first_conversion_start() + CONVERSION
-    window = (time >= start) & (time <= start + CONVERSION)
-    if window.sum() < 100:
-        raise SystemExit("too few time points in the measured conversion")
-    total = 0.0
-    for index, (name, volts) in enumerate(SOURCES.items()):
-        level = vdd if volts is None else volts
-        # Power delivered by a source is -V*I in ngspice's sign convention
-        watts = -level * np.trapezoid(data[window, 2 * index + 1], time[window]) / (time[window][-1] - time[window][0])
-        print(f"{name}: {watts * 1e3:.4f} mW")
-        total += watts
+    levels = [vdd if volts is None else volts for volts in SOURCES.values()]
+    watts = average_power(data[:, 0], data[:, 1::2].T, levels, start, start + CONVERSION)
+    for name, part in zip(SOURCES, watts):
+        print(f"{name}: {part * 1e3:.4f} mW")
+    total = float(watts.sum())
     print(f"analog_mw = {total * 1e3:.4f}")
 
     # Add the logic's power from the flow's report, which must exist

@@ -1,0 +1,49 @@
+# Design notes
+
+Each entry is a failure met while building the first cut of the converter, with its cause and the fix. Figures are from schematic simulations at typical unless a corner is named.
+
+## Sub-ADC
+
+**Hysteresis from the latch load.** With the hold latch's gates on the comparator outputs, D2 stayed high 10 mV below the threshold, because their input capacitance depended on the last decision. An inverter now buffers each output, and a dummy NAND with swapped inputs balances the ready detector's load.
+
+**Threshold error from tap kickback.** With 0.2 pF on the ladder taps, the kickback of the reference pairs moved the taps by 23 and 33 mV and the thresholds by about 10 mV. Each tap now has 1 pF, matched to the load on the residue nodes, so the kickback of the two pairs cancels. About 1 mV of offset is left.
+
+**False flags at reset.** When STROBE fell, the arbiter passed its grant to whichever ready signal fell last, which set F at every strobe fall. The grants are now gated by STROBE, so the flag latch closes before the reset reaches it.
+
+**Weak input pairs at the slow cold corner.** Regular NMOS inputs at 0.8 V common mode carry 1.8 µA at ss, −40 °C, against 18 µA for lvt devices. The input pairs are lvt.
+
+**Replica delay does not track regeneration (open).** At Vr = 160 mV the replica hardly regenerates, so its delay follows integration and gate delay, not τ. From ff_hot to ss_cold the comparator's delay at 3 mV grows 1.9 times and the replica's 1.4 times. The ready NAND had to be scaled by 21, not about 4, to put Vp near 3 mV at typical, and the window is about 10 mV at ss_cold and closed at ff_hot. The replica's delay must become regeneration-dominated. This is the next work on the window rows.
+
+## Residue amplifier
+
+**PMOS threshold.** The kit's pfet_01v8 has |Vth| near 0.95 V in these models, which leaves no room for a tail source at 1.62 V. Every PMOS of the amplifier is pfet_01v8_lvt.
+
+**Low gain in the first cut.** The first cut gave 33 dB. The folding sources sat at the edge of triode and the cascodes were starved, so only about 70 % of the signal current reached the output. The fix was long-channel mirror units, folding sources fully under common-mode control, and cascode biases from a replica on a triode device.
+
+**Mirror imbalance.** A 22 µA imbalance per side would have left about 36 mV of common-mode error. Mirror units are now 1 µm long, and the tail has 24 units.
+
+**Gain limited by the cascodes.** The cascode output resistance, about 370 kΩ, sets the gain together with the load, which was raised to 330 kΩ for 40 dB. The gain falls 10 % at the edges of the 0.8 ± 0.3 V swing at 1.62 V, more than the 5 % that the architecture aims at.
+
+**Noise above the budget (open).** The folding NMOS sources give about 75 % of the thermal noise, and the amplifier's noise factor is about 7 against the 1.5 of the thermal budget. This is an estimate from .noise. Degenerating the folding sources is the likely fix, at some cost in headroom.
+
+**The common-mode loop has no DC path.** The switched-capacitor feedback leaves the outputs, summing nodes and feedback gate without a DC level, so the AC bench sets them through large inductors, which are open above 1 kHz. The amplifier is split into a core and a CMFB subcircuit so that the common-mode loop can be broken at the feedback gate.
+
+## MDAC, clock generator and bootstrapped switch
+
+**C1-to-output switch of the wrong polarity.** The gate logic already formed the OR of its two terms, so the driver inverted it and C1 stayed on the output while the input was tracked. It showed as SMP different from VIN. One more inverter fixed it.
+
+**Net-name collision.** The N-side load node shared its name with a gate output, so OUTN was tied to a logic node and the output common mode fell to 0.1 V in transfer. The nets were renamed.
+
+**SAMPLE and XFER glitches.** The logic moves SAMPLE and XFER about 0.3 ns after the clock edge, but PH1 and PH2 fall 0.6 to 1.2 ns after it. TRACK fell before PH1E, which broke bottom-plate sampling, and a TRACK glitch drove SMP to 1.26 V. The MDAC now latches SAMPLE while PH2 is high and XFER while PH1 is high.
+
+**Bootstrapped switch bottom plate.** The boost capacitor's bottom plate dipped to −0.29 V at turn-on at ff_cold and put 2.27 V on a device. A wider pull-down cut the dip to −0.08 V. A 2.05 V transient remains on that device at ff_cold, about 4 % over 1.98 V.
+
+**Residue settling at ss_hot (open).** The worst step found, a held value of 0 with S = +1, settles in 26.8 ns at ss_hot against 25 ns. The OTA's speed and the loop's load set most of it.
+
+## Whole converter
+
+**Output common mode after power-up.** The first conversion after a 1 µs reset had its output common mode near 0.55 V in transfer, so the first decision was wrong and the residue ran out of range. The switched-capacitor CMFB takes about 1.5 µs to charge its sense capacitors from the operating point. The whole-converter benches now hold reset for 2 µs. Faster start-up needs larger refresh capacitors.
+
+**Residue out of range during reset.** With SAMPLE high and XFER low in reset, every phi2 amplified with C1 at VCM, so the residue doubled until the amplifier saturated. Reset now holds XFER high too, so the loop alternates between track and transfer.
+
+**Simulation time.** A conversion took about 90 s at first. KLU and a 1 ns output step, which no longer caps the internal step, brought it to about 35 s.
