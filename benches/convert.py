@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from coresim import Step, report, simulate
+from coresim import Step, report, simulate_parts
 
 LSB = 1.2 / 1024
 TRANSFER = 0.99
@@ -28,13 +28,15 @@ def schedule():
 def main():
     from pigmet.tester import Pair, code_step_lsb, line_error_lsb, solve_gain
 
+    # Convert the window pairs apart from the fresh conversions, side by side
     steps = schedule()
-    _, conversions = simulate(steps, "test-mode gap, G solve, step and DC codes")
+    windows = 2 * len(SEARCH) * 2
+    pairs_part, fresh_part = simulate_parts([steps[:windows], steps[windows:]], "test-mode gap, G solve, step and DC codes")
+    conversions = pairs_part + fresh_part
     report(steps, conversions)
 
     # Pair the window inputs flagged in cycle 1
     pairs = []
-    windows = 2 * len(SEARCH) * 2
     for index in range(0, windows, 2):
         threshold = 1 if steps[index].vin < 0 else 2
         try:

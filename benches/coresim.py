@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,7 +17,7 @@ from pigmet.codes import CYCLES, split_conversions  # noqa: E402
 PERIOD = 50e-9
 CONVERSION = CYCLES * PERIOD
 FIRST_EDGE = 5e-9
-RESET_PERIODS = 40
+RESET_PERIODS = 60
 VCM, VCMI, VREFP, VREFN = 0.80, 0.50, 1.10, 0.50
 VR = 0.160
 IBIAS = 10e-6
@@ -137,10 +138,11 @@ wrdata samples.txt {' '.join(f'v({node})' for node in ['clk', 'outp', 'outn', *R
 """
 
 
-def simulate(steps, title, extra_time=0.0, saves=(), control=""):
-    """Run the transient and return the raw decisions of each whole conversion."""
+def simulate(steps, title, extra_time=0.0, saves=(), control="", part="core"):
+    """Run the transient in its own subfolder and return the raw decisions of each whole conversion."""
     env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
+    folder = Path(env["SIGNOFF_DIR"]) / part
+    folder.mkdir(exist_ok=True)
     link = folder / "pigmet_cosim.so"
     if not link.exists():
         link.symlink_to(COSIM)
@@ -149,14 +151,22 @@ def simulate(steps, title, extra_time=0.0, saves=(), control=""):
     if control:
         text = text.replace(".endc\n.end", control + "\n.endc\n.end")
     (folder / "core.sp").write_text(text)
-    print(f"simulating {len(steps)} conversions, {stop * 1e6:.2f} us", flush=True)
+    print(f"{part}: simulating {len(steps)} conversions, {stop * 1e6:.2f} us", flush=True)
     done = subprocess.run(["ngspice", "-b", "core.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "core.log").write_text(done.stdout + done.stderr)
     errors = [line for line in (done.stdout + done.stderr).splitlines()
               if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()]
     if done.returncode != 0 or errors or not (folder / "samples.txt").exists():
         raise SystemExit(f"ngspice failed: {errors[:2] or done.returncode}; see {folder}/core.log")
-    return done.stdout, read_samples(folder / "samples.txt", len(steps))
+    return folder, read_samples(folder / "samples.txt", len(steps))
+
+
+def simulate_parts(parts, title):
+    """Run several schedules side by side, one ngspice thread each, and return their conversions in order."""
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        futures = [pool.submit(simulate, steps, f"{title}, part {index + 1}", part=f"part{index + 1}")
+                   for index, steps in enumerate(parts)]
+        return [future.result()[1] for future in futures]
 
 
 def read_samples(path, count):

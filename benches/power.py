@@ -1,7 +1,6 @@
 """Converter power over one conversion, transistors plus the routed logic."""
 
 import os
-from pathlib import Path
 
 import numpy as np
 
@@ -16,8 +15,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     steps = [Step(0.31, 0, 0), Step(-0.27, 0, 0)]
     currents = " ".join(f"i({name})" for name in SOURCES)
-    _, _ = simulate(steps, "power over one conversion", control=f"wrdata power.txt {currents}")
-    data = np.loadtxt(Path(os.environ["SIGNOFF_DIR"]) / "power.txt")
+    folder, _ = simulate(steps, "power over one conversion", control=f"wrdata power.txt {currents}")
+    data = np.loadtxt(folder / "power.txt")
     if data.ndim != 2 or data.shape[1] != 2 * len(SOURCES):
         raise SystemExit(f"power.txt has shape {data.shape}")
     start = first_conversion_start() + CONVERSION

@@ -2,11 +2,11 @@
 
 import numpy as np
 
-from coresim import Step, report, simulate
+from coresim import Step, report, simulate_parts
 
 LSB = 1.2 / 1024
 TRANSFER = 0.99
-STEPS_EACH_SIDE = 6
+STEPS_EACH_SIDE = 8
 
 
 def inputs():
@@ -18,13 +18,15 @@ def main():
     from pigmet.codes import raw_code
     from pigmet.sweep import threshold_misses
 
+    # Sweep each threshold in its own transient, side by side
     steps = [Step(vin, test=1, force_r=0) for vin in inputs()]
-    _, conversions = simulate(steps, "DC sweep across both thresholds")
+    half = len(steps) // 2
+    lower, upper = simulate_parts([steps[:half], steps[half:]], "DC sweep across both thresholds")
+    conversions = lower + upper
     report(steps, conversions)
 
     # Judge each threshold on its own half of the sweep
     levels = np.array([step.vin for step in steps])
-    half = len(steps) // 2
     misses = 0
     for number, part in ((1, slice(0, half)), (2, slice(half, None))):
         decisions = [getattr(one, f"d{number}")[0] for one in conversions[part]]

@@ -42,8 +42,12 @@ Each entry is a failure met while building the first cut of the converter, with 
 
 ## Whole converter
 
-**Output common mode after power-up.** The first conversion after a 1 µs reset had its output common mode near 0.55 V in transfer, so the first decision was wrong and the residue ran out of range. The switched-capacitor CMFB takes about 1.5 µs to charge its sense capacitors from the operating point. The whole-converter benches now hold reset for 2 µs. Faster start-up needs larger refresh capacitors.
+**Output common mode after power-up.** The first conversion after a 1 µs reset had its output common mode near 0.55 V in transfer, so the first decision was wrong and the residue ran out of range. After a 2 µs reset the common mode in transfer was still 40 mV low, and the first conversion of the sweep decided wrongly 7 mV below the −1/4 threshold. The common mode in transfer settles only after about 2.6 µs in the converter, against about 1.6 µs for the amplifier alone. The whole-converter benches now hold reset for 3 µs, and the first conversion after it matched the second exactly in a probe run. Faster start-up is still wanted.
 
 **Residue out of range during reset.** With SAMPLE high and XFER low in reset, every phi2 amplified with C1 at VCM, so the residue doubled until the amplifier saturated. Reset now holds XFER high too, so the loop alternates between track and transfer.
+
+**Window in the converter wider than on the window bench.** In the converter, comparator 2 flags from 6 mV below its flip to beyond the sweep's upper end, a half-width of 5 to 6 mV, against 3.7 mV on the window bench. Comparator 1 flags over about 8 mV. A probe of the ready edges showed that a 10 ps shift between the comparator's and the replica's ready edges is enough, because τ is about 24 ps. The residue source of the window bench (1 kΩ and 1 pF a side) does not represent the amplifier's output, so the bench reads the window narrow. The sweep now reaches ±8 LSB around each threshold, so that unflagged decisions bracket both windows.
+
+**Flip point inside the window.** The comparators' own decisions inside a window are replaced by R, and in the converter they fell almost all one way, so their flip sat at one edge of the window and flags 6.5 mV from it counted as misses. The sweep now places the flip between the unflagged decisions, which are the ones the converter uses, and counts a flag as a miss when it lies more than 6 mV from that point.
 
 **Simulation time.** A conversion took about 90 s at first. KLU and a 1 ns output step, which no longer caps the internal step, brought it to about 35 s.
