@@ -6,7 +6,7 @@ from coresim import Step, report, simulate_parts
 
 LSB = 1.2 / 1024
 TRANSFER = 0.99
-STEPS_EACH_SIDE = 8
+STEPS_EACH_SIDE = 9
 
 
 def inputs():

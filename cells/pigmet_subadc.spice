@@ -118,7 +118,7 @@ XS2 VDD VSS RESP RESN TAP5 TAP3 STROBE RDYREF D2 F2 pigmet_subadc_slice
 
 * replica delay block
 XREP VDD VSS VRP VRN VCM VCM STROBE REPA REPB pigmet_subadc_strongarm scale=1 pair=2.5
-XREPRDY VDD VSS REPA REPB RDYREF pigmet_subadc_nand scale=21
+XREPRDY VDD VSS REPA REPB RDYREF pigmet_subadc_nand scale=23 $ sets the replica delay, Vp near 3 mV at tt in the converter; 2 steps either way move Vp by a factor of 2 or more
 
 * estimated wire load
 CwT3 TAP3 VSS 5f

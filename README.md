@@ -37,7 +37,22 @@ The analog leaves are hand-written SPICE subcircuits in `cells/`, and `cells/pig
 
 These are the figures of the sign-off rows at the typical corner (tt, 1.8 V, 27 °C), each from one run of `signoff sim signoff/pigmet.toml BENCH --corner tt` on the schematic. No layout is drawn yet, so no figure is extracted, and no figure comes from a model yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| window_vp (window.vp_mv) | 1.5 to 6 mV | 2.32 and 2.73 mV | ss_cold 7.77 mV, ff_hot no flag | pending |
+| window_mismatch (window.width_mv, 20 samples) | ≤ 14 mV at ss_cold, ss_hot | | ss_cold samples run off the staircase | pending |
+| ota_gain (ota.gain_db) | 37 to 43 dB at tt | 40.45 dB | | met |
+| ota_phase_margin (ota.pm_deg, lowest of amplify, transfer, hold) | ≥ 60° | 82.0° | ff_cold 80.7° | met |
+| cmfb_phase_margin (ota.cm_pm_deg) | ≥ 60° | 83.5° | ss_cold 76.7° | met |
+| residue_settling (settle.time_ns) | ≤ 25 ns | 20.6 ns | ss_hot 26.8 ns | pending |
+| cm_startup (startup.cm_error_mv) | ≤ 20 mV | 10.2 mV | ff_hot 22.8 mV | pending |
+| function_typical (sweep.misses) | 0 at tt | 0 | | met |
+| function_corners (convert.dc_error_lsb) | ≤ 2 LSB | 0.06 LSB | ff_hot no window pair | pending |
+| code_step (convert.step_lsb) | 0 to 2 LSB | 1.13 LSB | ff_hot no window pair | pending |
+| power (power.power_mw) | ≤ 1.3 mW at tt | transistors 0.628 mW, logic not yet reported | | pending |
+| model_agreement, calibrated_sndr, logic_bench, logic_reset, flow_violations, flow_slack | | not built | | pending |
+
+The window rows come from the window bench, whose 1 kΩ and 1 pF residue source reads the window narrower than the converter shows. In the sweep at tt, each comparator flagged 7 inputs 1 LSB apart, so the window in the converter is about 8 mV wide. The convert bench at tt solved G = 1.957 from five window pairs. The tt figures of window, sweep and convert come from `signoff sim` runs on the present cells. The corner figures of ota, settle and startup come from a whole `signoff run` of the same cells, and those of window from `signoff sim` runs at each corner.
 
 The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -75,7 +90,7 @@ The procedure in `pigmet/tester.py` works as follows:
 
 ## Simulation time
 
-CPU_TIMES
+One conversion of the whole converter takes about 35 s of CPU time at typical on an idle core. This was measured with a run of three conversions, which took 194 s for 3.46 µs of simulated time. When every core is busy, a conversion takes about 55 s. The sweep runs 38 conversions in two transients side by side, each with a 3 µs reset. A whole CI run (.ci/run on a clean clone, 8 cores) took about 52 minutes, 49 of them in the spec check, on the cells before the last replica change.
 
 ## Documents
 

@@ -46,7 +46,7 @@ Each entry is a failure met while building the first cut of the converter, with 
 
 **Residue out of range during reset.** With SAMPLE high and XFER low in reset, every phi2 amplified with C1 at VCM, so the residue doubled until the amplifier saturated. Reset now holds XFER high too, so the loop alternates between track and transfer.
 
-**Window in the converter wider than on the window bench.** In the converter, comparator 2 flags from 6 mV below its flip to beyond the sweep's upper end, a half-width of 5 to 6 mV, against 3.7 mV on the window bench. Comparator 1 flags over about 8 mV. A probe of the ready edges showed that a 10 ps shift between the comparator's and the replica's ready edges is enough, because τ is about 24 ps. The residue source of the window bench (1 kΩ and 1 pF a side) does not represent the amplifier's output, so the bench reads the window narrow. The sweep now reaches ±8 LSB around each threshold, so that unflagged decisions bracket both windows.
+**Window in the converter wider than on the window bench.** With the replica's ready NAND scaled by 21, the window bench read Vp = 3.8 mV at tt, but in the converter both comparators flagged over 12 mV or more, a half-width of about 6 mV, and comparator 1's window ran past the sweep's lower end. A probe of the ready edges showed that a shift of 10 ps between the comparator's and the replica's ready edges is enough, because τ is about 24 ps. Window-bench runs with other residue sources showed the cause: with 10 kΩ and 0.3 pF a side the thresholds moved to ±174 mV and Vp to 5.2 mV, so the comparators' kickback into the residue node sets both. The amplifier's output is a weaker source than the bench's 1 kΩ and 1 pF. The replica's ready NAND is now scaled by 23, which puts the window bench at 2.3 to 2.7 mV at tt (21 gave 3.8 mV, 25 gave 1.2 mV, 28 closed the window), and the sweep now reaches ±9 LSB around each threshold. The bench's residue source must be made to model the amplifier's output, and the kickback must be matched or reduced, with the replica rework.
 
 **Flip point inside the window.** The comparators' own decisions inside a window are replaced by R, and in the converter they fell almost all one way, so their flip sat at one edge of the window and flags 6.5 mV from it counted as misses. The sweep now places the flip between the unflagged decisions, which are the ones the converter uses, and counts a flag as a miss when it lies more than 6 mV from that point.
 
