@@ -53,10 +53,10 @@ def code_step_lsb(below, above, gain):
 
     The lower input is converted with R=0 and the upper with R=1, so the pair crosses
     the decision boundary exactly as two inputs on either side of it would."""
-    if below.r[0] or not above.r[0]:
-        raise ValueError("the lower input needs R=0 and the upper R=1 in cycle 1")
     if below.first_flag() == 0 or below.first_flag() != above.first_flag():
         raise ValueError("both inputs of a step must be flagged at the same threshold in cycle 1")
+    if below.r[0] or not above.r[0]:
+        raise ValueError("the lower input needs R=0 and the upper R=1 in cycle 1")
     return corrected_value_lsb(above, gain) - corrected_value_lsb(below, gain)
 
 

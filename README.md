@@ -35,24 +35,24 @@ The analog leaves are hand-written SPICE subcircuits in `cells/`, and `cells/pig
 
 ## Results
 
-These are the figures of the sign-off rows at the typical corner (tt, 1.8 V, 27 °C), each from one run of `signoff sim signoff/pigmet.toml BENCH --corner tt` on the schematic. No layout is drawn yet, so no figure is extracted, and no figure comes from a model yet.
+These are the figures of the sign-off rows from the CI run of 2026-12-20 (`signoff run signoff/pigmet.toml`, verdict SIGNOFF OPEN), on the schematic at each corner of the locked limits. No layout is drawn yet, so no figure is extracted, and no figure comes from a model yet.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | window_vp (window.vp_mv) | 1.5 to 6 mV | 2.32 and 2.73 mV | ss_cold 7.77 mV, ff_hot no flag | pending |
-| window_mismatch (window.width_mv, 20 samples) | ≤ 14 mV at ss_cold, ss_hot | | ss_cold samples run off the staircase | pending |
+| window_mismatch (window.width_mv, 20 samples) | ≤ 14 mV at ss_cold, ss_hot | | ss_cold 12.5 to 19.9 mV, ss_hot 3.0 to 8.0 mV, 8 of 40 samples ran off the staircase | pending |
 | ota_gain (ota.gain_db) | 37 to 43 dB at tt | 40.45 dB | | met |
 | ota_phase_margin (ota.pm_deg, lowest of amplify, transfer, hold) | ≥ 60° | 82.0° | ff_cold 80.7° | met |
 | cmfb_phase_margin (ota.cm_pm_deg) | ≥ 60° | 83.5° | ss_cold 76.7° | met |
 | residue_settling (settle.time_ns) | ≤ 25 ns | 20.6 ns | ss_hot 26.8 ns | pending |
 | cm_startup (startup.cm_error_mv) | ≤ 20 mV | 10.2 mV | ff_hot 22.8 mV | pending |
 | function_typical (sweep.misses) | 0 at tt | 0 | | met |
-| function_corners (convert.dc_error_lsb) | ≤ 2 LSB | 0.06 LSB | ff_hot no window pair | pending |
-| code_step (convert.step_lsb) | 0 to 2 LSB | 1.13 LSB | ff_hot no window pair | pending |
-| power (power.power_mw) | ≤ 1.3 mW at tt | transistors 0.628 mW, logic not yet reported | | pending |
+| function_corners (convert.dc_error_lsb) | ≤ 2 LSB | 0.06 LSB | no window pair at ss_cold and ff_hot, no step pair at ss_hot and ff_cold | pending |
+| code_step (convert.step_lsb) | 0 to 2 LSB | 1.13 LSB | as function_corners | pending |
+| power (power.power_mw) | ≤ 1.3 mW at tt | transistors 0.629 mW, logic not yet reported | | pending |
 | model_agreement, calibrated_sndr, logic_bench, logic_reset, flow_violations, flow_slack | | not built | | pending |
 
-The window rows come from the window bench, whose 1 kΩ and 1 pF residue source reads the window narrower than the converter shows. In the sweep at tt, each comparator flagged 7 inputs 1 LSB apart, so the window in the converter is about 8 mV wide. The convert bench at tt solved G = 1.957 from five window pairs. The tt figures of window, sweep and convert come from `signoff sim` runs on the present cells. The corner figures of ota, settle and startup come from a whole `signoff run` of the same cells, and those of window from `signoff sim` runs at each corner.
+The window rows come from the window bench, whose 1 kΩ and 1 pF residue source reads the window narrower than the converter shows. In the sweep at tt, each comparator flagged 7 inputs 1 LSB apart, so the window in the converter is about 8 mV wide. The convert bench at tt solved G = 1.957 from four window pairs. Its fixed search, ±2 mV around the nominal threshold, finds no window where the window has moved or closed at the corners. The table in `build/signoff/pigmet/spec/table.md` of a run gives every row with its worst corner.
 
 The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -90,7 +90,7 @@ The procedure in `pigmet/tester.py` works as follows:
 
 ## Simulation time
 
-One conversion of the whole converter takes about 35 s of CPU time at typical on an idle core. This was measured with a run of three conversions, which took 194 s for 3.46 µs of simulated time. When every core is busy, a conversion takes about 55 s. The sweep runs 38 conversions in two transients side by side, each with a 3 µs reset. A whole CI run (.ci/run on a clean clone, 8 cores) took about 52 minutes, 49 of them in the spec check, on the cells before the last replica change.
+One conversion of the whole converter takes about 35 s of CPU time at typical on an idle core. This was measured with a run of three conversions, which took 194 s for 3.46 µs of simulated time. When every core is busy, a conversion takes about 55 s. The sweep runs 38 conversions in two transients side by side, each with a 3 µs reset. The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 2775 s, 46 minutes, of which the spec check took 2641 s. The sweep sets the length of the run.
 
 ## Documents
 
