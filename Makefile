@@ -3,13 +3,15 @@
 PYTHON ?= python3
 COSIM := build/cosim/pigmet_cosim.so
 RTL := rtl/pigmet_cosim.sv rtl/pigmet_sequencer.sv
+DEMO_INPUTS ?= -0.45,-0.1515,-0.02,0.1515,0.31,0.52
+WIDE_STEPS ?= 20
 
-.PHONY: all cosim test pytest signoff lock clean
+.PHONY: all cosim test pytest signoff sweep-wide lock clean
 
 # Convert a few DC inputs at typical and print codes and flags
 all: cosim
-	signoff sim signoff/pigmet.toml convert --corner tt
-	@cat build/signoff/pigmet.sim.convert/spec/convert/tt/command.log
+	PIGMET_INPUTS=$(DEMO_INPUTS) signoff sim signoff/pigmet.toml convert --corner tt --samples 0 --out build/signoff/demo
+	@cat build/signoff/demo/spec/convert/tt/command.log
 
 # Build the sequencer for ngspice's d_cosim
 # vlnggen names its library after a .v source, so with .sv sources it writes a bare .so.
@@ -29,6 +31,11 @@ signoff: cosim
 	signoff run signoff/pigmet.toml
 
 test: cosim pytest signoff
+
+# Sweep WIDE_STEPS LSB either side of each threshold at typical, longer than CI's sweep
+sweep-wide: cosim
+	PIGMET_SWEEP_STEPS=$(WIDE_STEPS) signoff sim signoff/pigmet.toml sweep --corner tt --samples 0 --out build/signoff/sweep-wide
+	@cat build/signoff/sweep-wide/spec/sweep/tt/command.log
 
 lock:
 	signoff lock

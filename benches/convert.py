@@ -1,73 +1,94 @@
-"""Test-mode gap, G solve, then step and DC codes on fresh conversions."""
+"""Tester procedure on the whole converter: window search, G solve, step and DC codes."""
+
+import os
 
 import numpy as np
 
-from coresim import Step, report, simulate_parts
+from coresim import Step, environment, report, residues, run_sessions, settle_amplifier
 
-LSB = 1.2 / 1024
-TRANSFER = 0.99
-SEARCH = (-2.0e-3, 0.0, 2.0e-3)
-STEP_CENTRES = (-1.5e-3, 0.0, 1.5e-3)
 DC_INPUTS = (-0.45, -0.22, 0.03, 0.27, 0.52)
+INPUTS_A_PART = 3
 
 
-def schedule():
-    """Window pairs at both thresholds, step candidates at -1/4, then DC inputs."""
-    steps = []
-    for sign in (-1, 1):
-        for offset in SEARCH:
-            vin = sign * 0.15 / TRANSFER + offset
-            steps += [Step(vin, 1, 1), Step(vin, 1, 0)]
-    for offset in STEP_CENTRES:
-        centre = -0.15 / TRANSFER + offset
-        steps += [Step(centre - LSB / 2, 1, 0), Step(centre + LSB / 2, 1, 1)]
-    steps += [Step(vin, 1, 0) for vin in DC_INPUTS]
-    return steps
+def say(text):
+    print(text, flush=True)
+
+
+def convert_inputs(settled, inputs):
+    """Convert the given DC inputs in test mode with R forced to 0 and print what came out."""
+    steps = [Step(vin, 1, 0) for vin in inputs]
+    parts = {f"inputs{index // INPUTS_A_PART + 1}": steps[index:index + INPUTS_A_PART]
+             for index in range(0, len(steps), INPUTS_A_PART)}
+    jobs = {part: (lambda chunk: lambda session: (session.convert_many(chunk), session.folder, session.starts))(chunk)
+            for part, chunk in parts.items()}
+    results, counts, _ = run_sessions(jobs, settled, "DC inputs in test mode")
+    for part, chunk in parts.items():
+        conversions, folder, starts = results[part]
+        say(f"{part}:")
+        report(chunk, conversions)
+        for step, residue in zip(chunk, residues(folder, starts)):
+            say(f"  residues at {step.vin * 1e3:+9.3f} mV (mV): " + " ".join(f"{value * 1e3:+.1f}" for value in residue))
+    return sum(counts.values())
+
+
+def tester(settled):
+    """Search both windows side by side, then judge G on fresh conversions."""
+    from pigmet.codes import LSB_V
+    from pigmet.tester import WindowNotFound, find_step, find_window, gap_lsb, solve_gain
+
+    half = 2
+    low_dc = [Step(vin, 1, 0) for vin in DC_INPUTS[:half]]
+    high_dc = [Step(vin, 1, 0) for vin in DC_INPUTS[half:]]
+
+    def lower(session):
+        search = find_window(session.convert, 1, log=say)
+        step = find_step(session.convert, search.vin, log=say)
+        return search, step, session.convert_many(low_dc)
+
+    def upper(session):
+        search = find_window(session.convert, 2, log=say)
+        return search, None, session.convert_many(high_dc)
+
+    try:
+        results, counts, _ = run_sessions({"lower": lower, "upper": upper}, settled, "tester procedure")
+    except WindowNotFound as error:
+        raise SystemExit(f"tester: {error}")
+    (first, step_pair, dc_low), (second, _, dc_high) = results["lower"], results["upper"]
+    conversions = sum(counts.values())
+    for search in (first, second):
+        say(f"comparator {search.threshold}: {len(search.probes)} conversions, "
+            f"{sum(probe.conversion is None for probe in search.probes)} cut after cycle 1")
+
+    # Solve G from one window pair at each threshold
+    solution = solve_gain([first.pair, second.pair])
+    if solution.thresholds != (1, 2):
+        raise SystemExit(f"G solved from thresholds {solution.thresholds} only")
+    for search in (first, second):
+        say(f"comparator {search.threshold}: beta {gap_lsb(search.pair, 2.0):+.3f} LSB with weights 2^-k, "
+            f"{gap_lsb(search.pair, solution.gain):+.4f} LSB with G^-k")
+    say(f"gain_solved = {solution.gain:.6f}")
+
+    # Judge only conversions that the solve did not use
+    dc = dc_low + dc_high
+    report([Step(vin, 1, 0) for vin in DC_INPUTS], dc, solution.gain)
+    below, above = step_pair
+    report([Step(below.vin, 1, 0), Step(above.vin, 1, 1)], [below.conversion, above.conversion], solution.gain)
+    step = solution.step_lsb(below.conversion, above.conversion)
+    error = solution.line_error_lsb(np.array(DC_INPUTS) / LSB_V, dc)
+    say(f"step_lsb = {step:.4f}")
+    say(f"dc_error_lsb = {error:.4f}")
+    return conversions
 
 
 def main():
-    from pigmet.tester import Pair, code_step_lsb, line_error_lsb, solve_gain
-
-    # Convert the window pairs apart from the fresh conversions, side by side
-    steps = schedule()
-    windows = 2 * len(SEARCH) * 2
-    pairs_part, fresh_part = simulate_parts([steps[:windows], steps[windows:]], "test-mode gap, G solve, step and DC codes")
-    conversions = pairs_part + fresh_part
-    report(steps, conversions)
-
-    # Pair the window inputs flagged in cycle 1
-    pairs = []
-    for index in range(0, windows, 2):
-        threshold = 1 if steps[index].vin < 0 else 2
-        try:
-            pairs.append(Pair(threshold, conversions[index], conversions[index + 1]))
-        except ValueError as error:
-            print(f"input {steps[index].vin * 1e3:+.3f} mV not used: {error}")
-    gain, thresholds = solve_gain(pairs)
-    if thresholds != [1, 2]:
-        missing = sorted({1, 2} - set(thresholds))
-        raise SystemExit(f"no window pair at threshold {missing}")
-    print(f"G solved from {len(pairs)} pairs: {gain:.5f}")
-    print(f"gain_solved = {gain:.6f}")
-
-    # Judge only conversions the solve did not use
-    report(steps[windows:], conversions[windows:], gain)
-    candidates = range(windows, windows + 2 * len(STEP_CENTRES), 2)
-    step = None
-    for index in candidates:
-        try:
-            step = code_step_lsb(conversions[index], conversions[index + 1], gain)
-            print(f"step pair at {steps[index].vin * 1e3:+.3f} mV used")
-            break
-        except ValueError as error:
-            print(f"step pair at {steps[index].vin * 1e3:+.3f} mV not used: {error}")
-    if step is None:
-        raise SystemExit("no step pair flagged in cycle 1 on both sides")
-    first_dc = windows + 2 * len(STEP_CENTRES)
-    levels = np.array([one.vin for one in steps[first_dc:]]) / LSB
-    error = line_error_lsb(levels, conversions[first_dc:], gain)
-    print(f"step_lsb = {step:.4f}")
-    print(f"dc_error_lsb = {error:.4f}")
+    env = environment()
+    settled = settle_amplifier(env)
+    listed = os.environ.get("PIGMET_INPUTS")
+    if listed:
+        conversions = convert_inputs(settled, [float(value) for value in listed.split(",")])
+    else:
+        conversions = tester(settled)
+    say(f"conversions = {conversions:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,12 @@
-"""Whole-converter transient for the command benches."""
+"""Whole-converter transients for the command benches."""
 
+import math
 import os
+import re
 import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,17 +16,27 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pigmet.codes import CYCLES, split_conversions  # noqa: E402
+from pigmet.codes import CYCLES, RAW_COLUMNS, split_conversions, to_bits  # noqa: E402
+from pigmet.tester import FirstCycle, Outcome  # noqa: E402
 
 PERIOD = 50e-9
 CONVERSION = CYCLES * PERIOD
 FIRST_EDGE = 5e-9
-RESET_PERIODS = 60
+RESET_PERIODS = 2
+READ_DELAY = 5e-9
+SIMULATION_LIMIT = 40e-6
 VCM, VCMI, VREFP, VREFN = 0.80, 0.50, 1.10, 0.50
 VR = 0.160
+VRP, VRN = VCM + VR / 2, VCM - VR / 2
 IBIAS = 10e-6
-RAW = ["raw_first", "raw_d1", "raw_d2", "raw_f1", "raw_f2", "raw_r", "raw_valid"]
 COSIM = ROOT / "build" / "cosim" / "pigmet_cosim.so"
+
+# Slow nodes of the common-mode loop, given settled values before every transient: the OTA's
+# control node and its output common mode, which holds the charge of the sense capacitors
+AMPLIFIER_PROBES = {"cmctrl": "v(xota.cmctrl)", "outcm": "(v(outp) + v(outn)) / 2"}
+SETTLED_NODES = {"xcore.xota.cmctrl": "cmctrl", "outp": "outcm", "outn": "outcm"}
+AMPLIFIER_TIME = 2e-6
+AMPLIFIER_DRIFT = 0.5e-3
 
 
 @dataclass(frozen=True)
@@ -44,42 +58,155 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def first_conversion_start():
-    """The CLK rising edge that opens period 1 of the first conversion after reset."""
-    return FIRST_EDGE + (RESET_PERIODS + 1) * PERIOD
+def parallel_jobs(parts):
+    """Transients run side by side, at most PIGMET_JOBS of them when that is set."""
+    limit = os.environ.get("PIGMET_JOBS")
+    return max(1, min(parts, int(limit))) if limit else parts
 
 
-def pwl(points):
-    return "PWL(" + " ".join(f"{time:.4e} {level:.6g}" for time, level in points) + ")"
+def run_ngspice(folder, deck_name):
+    """Run one batch deck and return its output, failing on any error."""
+    started = os.times()
+    done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / deck_name).with_suffix(".log").write_text(output)
+    errors = error_lines(output)
+    if done.returncode != 0 or errors:
+        raise SystemExit(f"ngspice failed in {folder / deck_name}: {errors[:2] or done.returncode}")
+    finished = os.times()
+    return output, finished.children_user - started.children_user
 
 
-def schedule_sources(steps, vdd):
-    """Input, TEST and FORCE_R as piecewise-linear sources, changed between conversions."""
-    start = first_conversion_start()
-    vin, test, force = [(0.0, steps[0].vin)], [(0.0, steps[0].test)], [(0.0, steps[0].force_r)]
-    for index, (before, after) in enumerate(zip(steps, steps[1:]), start=1):
-        # Move the input mid-conversion, far from the track phase
-        edge = start + index * CONVERSION - CONVERSION / 2
-        vin += [(edge, before.vin), (edge + 10e-9, after.vin)]
-        # Move the test pins once the last decision of the conversion before is registered
-        pin_edge = start + index * CONVERSION + PERIOD
-        test += [(pin_edge, before.test), (pin_edge + 0.5e-9, after.test)]
-        force += [(pin_edge, before.force_r), (pin_edge + 0.5e-9, after.force_r)]
-    half = [(time, VCM + level / 2) for time, level in vin]
-    other = [(time, VCM - level / 2) for time, level in vin]
-    return (pwl(half), pwl(other), pwl([(time, level * vdd) for time, level in test]),
-            pwl([(time, level * vdd) for time, level in force]))
+def error_lines(output):
+    pattern = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|aborted", re.IGNORECASE)
+    return [line.strip() for line in output.splitlines() if pattern.search(line)]
 
 
-def deck(steps, env, stop, title, saves=()):
+def settle_amplifier(env):
+    """Settled voltages of the common-mode loop, from a short transient of the amplifier alone.
+
+    The amplifier drives the converter's feedback and sampling capacitors and is clocked as in
+    the converter. Its common-mode loop takes about 2.6 us to settle inside the converter from a
+    plain operating point, so each converter transient starts from these values instead."""
+    folder = Path(env["SIGNOFF_DIR"]) / "amplifier"
+    folder.mkdir(exist_ok=True)
     vdd = float(env["SIGNOFF_VDD"])
-    inp, inn, test, force = schedule_sources(steps, vdd)
-    threshold = vdd / 2
-    release = FIRST_EDGE + RESET_PERIODS * PERIOD + PERIOD / 2
-    nodes = " ".join(["clk", "outp", "outn", *RAW, *saves])
-    return f"""* Pigmet whole converter: {title}
+    # Read at the end of phi2, the phase in which each converter transient starts
+    instants = [AMPLIFIER_TIME - 1e-9, AMPLIFIER_TIME - PERIOD - 1e-9, AMPLIFIER_TIME - 10 * PERIOD - 1e-9]
+    probes = "\n".join(f"let {name} = {expression}" for name, expression in AMPLIFIER_PROBES.items())
+    measures = "\n".join(f"meas tran {name}_{index} find {name} at={instant:.4e}"
+                         for name in AMPLIFIER_PROBES for index, instant in enumerate(instants))
+    deck = f"""* Pigmet amplifier alone, common-mode loop settling
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
+
+Vdd vdd 0 {vdd}
+Ibias vdd ibias {IBIAS}
+Vcm vcm_src 0 {VCM}
+Rcm vcm_src vcm 10
+Vcmi vcmi_src 0 {VCMI}
+Rcmi vcmi_src vcmi 10
+
+* phases as the clock generator makes them, through 50 ohm
+Vph1 ph1_src 0 PULSE(0 {vdd} {FIRST_EDGE + 0.5e-9:.4e} 0.5n 0.5n 23n {PERIOD:.4e})
+Vph2 ph2_src 0 PULSE(0 {vdd} {FIRST_EDGE + PERIOD / 2 + 0.5e-9:.4e} 0.5n 0.5n 23n {PERIOD:.4e})
+Rph1 ph1_src ph1 50
+Rph2 ph2_src ph2 50
+
+Xota vdd 0 sump sumn outp outn vcm ibias ph1 ph2 pigmet_ota
+
+* feedback and sampling capacitors, top plates to VCMI in phi1, comparator and wire load
+Xc2p outp sumn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+Xc2n outn sump sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+Xc1p sump refp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+Xc1n sumn refn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+Rrefp refp vcm 50
+Rrefn refn vcm 50
+Xswp sump ph1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+Xswn sumn ph1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+Xlp outp 0 sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3
+Xln outn 0 sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3
+
+.control
+set num_threads=1
+save v(xota.cmctrl) v(outp) v(outn)
+option klu
+tran 0.5n {AMPLIFIER_TIME:.4e}
+{probes}
+{measures}
+.endc
+.end
+"""
+    (folder / "amplifier.sp").write_text(deck)
+    output, cpu = run_ngspice(folder, "amplifier.sp")
+    settled = {}
+    for node in AMPLIFIER_PROBES:
+        found = {}
+        for index in range(3):
+            match = re.search(rf"^{node}_{index}\s*=\s*(\S+)", output, re.MULTILINE | re.IGNORECASE)
+            if not match:
+                raise SystemExit(f"amplifier: {node} not measured; see {folder}/amplifier.log")
+            found[index] = float(match.group(1))
+        # The same phase one and ten periods earlier must agree
+        drift = max(abs(found[0] - found[1]), abs(found[0] - found[2]))
+        if drift > AMPLIFIER_DRIFT or not 0 < found[0] < vdd:
+            raise SystemExit(f"amplifier: {node} at {found[0]:.4f} V moved {drift * 1e3:.2f} mV, not settled")
+        settled[node] = found[0]
+        print(f"amplifier: {node} settled at {found[0]:.4f} V (drift {drift * 1e3:.3f} mV), {cpu:.1f} CPU-s",
+              flush=True)
+    return {target: settled[name] for target, name in SETTLED_NODES.items()}
+
+
+def next_edge(when):
+    """The first rising CLK edge at or after `when`."""
+    count = math.ceil((when - FIRST_EDGE) / PERIOD - 1e-6)
+    return FIRST_EDGE + max(count, 0) * PERIOD
+
+
+class Session:
+    """One whole-converter transient that stops after each cycle's raw outputs, so that
+    later inputs can depend on earlier decisions.
+
+    ngspice runs in pipe mode; each stop alters the piecewise-linear sources for what comes
+    next and resumes. A conversion starts after a reset of RESET_PERIODS periods from settled
+    initial conditions; a conversion that the tester cuts after cycle 1, or the last one asked
+    for, is followed by a reset pulse before the next."""
+
+    def __init__(self, env, part, title, settled, saves=()):
+        self.env = env
+        self.part = part
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.folder = Path(env["SIGNOFF_DIR"]) / part
+        self.folder.mkdir(exist_ok=True)
+        link = self.folder / "pigmet_cosim.so"
+        if not link.exists():
+            link.symlink_to(COSIM)
+        (self.folder / "core.sp").write_text(self.deck(title, settled, saves))
+        self.log = open(self.folder / "core.log", "w")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p"], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        bufsize=1)
+        self.cpu_start = os.times()
+        self.marker = 0
+        self.running = False
+        self.paused = 0.0
+        self.free_running = False
+        self.points = {"vin": [], "test": [], "force": [], "rst": [(0.0, 0.0)]}
+        self.changed = set(self.points)
+        self.level = {"vin": 0.0, "test": 1, "force": 0, "rst": 0}
+        self.outcomes = []
+        self.starts = []
+        self.send(["source core.sp"])
+
+    # Deck without an analysis; the session drives it
+    def deck(self, title, settled, saves):
+        vdd = self.vdd
+        threshold = vdd / 2
+        nodes = " ".join(["clk", "outp", "outn", *RAW_COLUMNS, *saves])
+        initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in settled.items())
+        return f"""* Pigmet whole converter: {title}
+.include {self.env['SIGNOFF_HEADER']}
+.include {self.env['SIGNOFF_NETLIST']}
 .include {ROOT}/cells/pigmet_core.spice
 
 * supplies and bench references
@@ -92,26 +219,29 @@ Vcm vcm_src 0 {VCM}
 Rcm vcm_src vcm 10
 Vcmi vcmi_src 0 {VCMI}
 Rcmi vcmi_src vcmi 10
-Vrp vrp_src 0 {VCM + VR / 2}
+Vrp vrp_src 0 {VRP}
 Rrp vrp_src vrp 50
-Vrn vrn_src 0 {VCM - VR / 2}
+Vrn vrn_src 0 {VRN}
 Rrn vrn_src vrn 50
 Ibias vdd ibias {IBIAS}
 
-* clock and input through 50 ohm
+* clock and input through 50 ohm; the session rewrites the input and logic sources
 Vclk clk_src 0 PULSE(0 {vdd} {FIRST_EDGE - 0.25e-9:.4e} 0.5n 0.5n {PERIOD / 2 - 0.5e-9:.4e} {PERIOD:.4e})
 Rclk clk_src clk 50
-Vinp vinp_src 0 {inp}
+Vinp vinp_src 0 PWL(0 {VCM})
 Rinp vinp_src vinp 50
-Vinn vinn_src 0 {inn}
+Vinn vinn_src 0 PWL(0 {VCM})
 Rinn vinn_src vinn 50
 
 Xcore vdd 0 vinp vinn vrefp vrefn vcm vcmi ibias vrp vrn clk sample xfer selp selz seln d1 d2 f1 f2 outp outn pigmet_core
 
+* settled common-mode loop
+{initial}
+
 * logic pins from the bench
-Vrst rst_n 0 PWL(0 0 {release:.4e} 0 {release + 0.5e-9:.4e} {vdd})
-Vtest test 0 {test}
-Vforce force_r 0 {force}
+Vrst rst_n 0 PWL(0 0)
+Vtest test 0 PWL(0 {vdd})
+Vforce force_r 0 PWL(0 0)
 
 * sequencer in d_cosim; every vector lists its most significant bit first
 Cd1 d1 0 5f
@@ -131,64 +261,219 @@ Araw [draw_valid draw_first draw_r draw_f2 draw_f1 draw_d2 draw_d1] [raw_valid r
 set num_threads=1
 save {nodes} i(vdd) i(vrefp) i(vrefn) i(vcm) i(vcmi) i(vrp) i(vrn)
 option klu
-tran 1n {stop:.4e}
-wrdata samples.txt {' '.join(f'v({node})' for node in ['clk', 'outp', 'outn', *RAW])}
 .endc
 .end
 """
 
+    # Talk to ngspice
+    def send(self, commands):
+        self.marker += 1
+        mark = f"@@{self.part}:{self.marker}"
+        for command in commands:
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.write(f"echo {mark}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.flush()
+                raise SystemExit(f"{self.part}: ngspice stopped; see {self.folder}/core.log")
+            self.log.write(line)
+            text = line.strip()
+            if text == mark:
+                break
+            lines.append(text)
+        errors = error_lines("\n".join(lines))
+        if errors:
+            self.log.flush()
+            raise SystemExit(f"{self.part}: ngspice reported {errors[:2]}; see {self.folder}/core.log")
+        return lines
 
-def simulate(steps, title, extra_time=0.0, saves=(), control="", part="core"):
-    """Run the transient in its own subfolder and return the raw decisions of each whole conversion."""
+    def schedule(self, name, when, value):
+        """Move one source to a new level with a real edge at `when`."""
+        edge = 10e-9 if name == "vin" else 0.5e-9
+        points = self.points[name]
+        if points and when < points[-1][0]:
+            raise ValueError(f"{name}: edge at {when * 1e9:.2f} ns before the last one")
+        points += [(when, self.level[name]), (when + edge, value)]
+        self.level[name] = value
+        self.changed.add(name)
+
+    def pwl(self, name):
+        scale = {"vin": None, "test": self.vdd, "force": self.vdd, "rst": self.vdd}[name]
+        points = self.points[name] or [(0.0, self.level[name])]
+        if scale is None:
+            return {"vinp": [(t, VCM + v / 2) for t, v in points], "vinn": [(t, VCM - v / 2) for t, v in points]}
+        source = {"test": "vtest", "force": "vforce", "rst": "vrst"}[name]
+        return {source: [(t, v * scale) for t, v in points]}
+
+    def run_until(self, when):
+        """Simulate up to `when` and return the raw outputs there."""
+        commands = []
+        for name in sorted(self.changed):
+            for source, points in self.pwl(name).items():
+                values = " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
+                commands.append(f"alter @{source}[pwl] = [ {values} ]")
+        self.changed.clear()
+        commands += ["delete all", f"stop when time > {when:.6e}"]
+        commands.append("resume" if self.running else f"tran 1n {SIMULATION_LIMIT:.4e} 0 25n")
+        self.running = True
+        self.send(commands)
+        names = ["time", *RAW_COLUMNS]
+        lines = self.send(["let last = length(time) - 1", "print " + " ".join(f"v({name})[last]" if name != "time"
+                                                                            else "time[last]" for name in names)])
+        values = {}
+        for line in lines:
+            match = re.match(r"^(?:v\()?(\w+)\)?\[last\]\s*=\s*(\S+)", line)
+            if match:
+                values[match.group(1)] = float(match.group(2))
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise SystemExit(f"{self.part}: no value of {', '.join(missing)} at {when * 1e9:.1f} ns")
+        if not when <= values["time"] < when + 5e-9:
+            raise SystemExit(f"{self.part}: asked to stop at {when * 1e9:.2f} ns, stopped at {values['time'] * 1e9:.2f} ns")
+        self.paused = values["time"]
+        return values
+
+    def begin(self, step):
+        """Schedule the input and pins of a conversion after a reset and return its start."""
+        if not self.running and self.paused == 0.0:
+            start = FIRST_EDGE + RESET_PERIODS * PERIOD
+            for name, value in (("vin", step.vin), ("test", step.test), ("force", step.force_r)):
+                self.level[name] = value
+                self.points[name] = [(0.0, value)]
+            self.schedule("rst", start - 10e-9, 1)
+            return start
+        start = next_edge(self.paused + 20e-9)
+        edge = self.paused + 0.5e-9
+        self.schedule("rst", edge, 0)
+        self.schedule("vin", edge, step.vin)
+        self.schedule("test", edge, step.test)
+        self.schedule("force", edge, step.force_r)
+        self.schedule("rst", start - 10e-9, 1)
+        return start
+
+    def read_cycles(self, start, cycles):
+        """The raw outputs of the given cycles of the conversion that starts at `start`."""
+        columns = {name: [] for name in RAW_COLUMNS}
+        for cycle in cycles:
+            values = self.run_until(start + (cycle + 0.5) * PERIOD + READ_DELAY)
+            for name in RAW_COLUMNS:
+                columns[name].append(values[name])
+        return columns
+
+    def convert(self, vin, force_r, finish):
+        """Convert one input in test mode; finish(first) decides after cycle 1 whether to go on."""
+        step = Step(vin, 1, force_r)
+        start = self.begin(step)
+        self.starts.append(start)
+        head = self.read_cycles(start, [1])
+        bits = {name: to_bits(f"{self.part} {name}", column) for name, column in head.items()}
+        if not (bits["raw_first"][0] and bits["raw_valid"][0]):
+            raise SystemExit(f"{self.part}: no RAW_FIRST with RAW_VALID in cycle 1 at {vin * 1e3:+.3f} mV")
+        first = FirstCycle(*(bool(bits[f"raw_{name}"][0]) for name in ("d1", "d2", "f1", "f2", "r")))
+        if not finish(first):
+            outcome = Outcome(vin, force_r, first)
+            self.outcomes.append((step, outcome, 2))
+            return outcome
+        tail = self.read_cycles(start, range(2, CYCLES + 1))
+        columns = {name: head[name] + tail[name] for name in RAW_COLUMNS}
+        conversion = self.split(columns, 1)[0]
+        outcome = Outcome(vin, force_r, first, conversion)
+        self.outcomes.append((step, outcome, CYCLES + 1))
+        return outcome
+
+    def convert_many(self, steps):
+        """Convert a fixed list of steps back to back."""
+        starts = [self.begin(steps[0])]
+        for before, after in zip(steps, steps[1:]):
+            start = starts[-1] + CONVERSION
+            # Move the input mid-conversion, far from the track phase
+            self.schedule("vin", start - CONVERSION / 2, after.vin)
+            # Move the pins once the last decision of the conversion before is registered
+            self.schedule("test", start + PERIOD, after.test)
+            self.schedule("force", start + PERIOD, after.force_r)
+            starts.append(start)
+        self.starts += starts
+        columns = {name: [] for name in RAW_COLUMNS}
+        for start in starts:
+            part = self.read_cycles(start, range(1, CYCLES + 1))
+            for name in RAW_COLUMNS:
+                columns[name] += part[name]
+        conversions = self.split(columns, len(steps))
+        for step, conversion in zip(steps, conversions):
+            self.outcomes.append((step, conversion, CYCLES))
+        return conversions
+
+    def split(self, columns, expected):
+        bits = {name: to_bits(f"{self.part} {name}", column) for name, column in columns.items()}
+        try:
+            return split_conversions(bits, expected)
+        except ValueError as error:
+            raise SystemExit(f"{self.part}: {error}")
+
+    def conversions(self):
+        """Simulated time in conversions, reset included."""
+        return self.paused / CONVERSION
+
+    def close(self, commands=()):
+        """Write the waveforms and any extra results, stop ngspice and return its CPU seconds."""
+        if self.running:
+            self.send([f"wrdata samples.txt v(clk) v(outp) v(outn) "
+                       + " ".join(f"v({name})" for name in RAW_COLUMNS), *commands])
+        self.process.stdin.write("quit\n")
+        self.process.stdin.flush()
+        rest, _ = self.process.communicate(timeout=60)
+        self.log.write(rest)
+        self.log.close()
+        finished = os.times()
+        return finished.children_user - self.cpu_start.children_user
+
+    def abort(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
+
+
+def run_sessions(jobs, settled, title):
+    """Run work(session) for each part side by side and return results, conversions and CPU seconds.
+
+    jobs maps a part's name to a function of its session."""
     env = environment()
-    folder = Path(env["SIGNOFF_DIR"]) / part
-    folder.mkdir(exist_ok=True)
-    link = folder / "pigmet_cosim.so"
-    if not link.exists():
-        link.symlink_to(COSIM)
-    stop = first_conversion_start() + (len(steps) + 1) * CONVERSION + extra_time
-    text = deck(steps, env, stop, title, saves)
-    if control:
-        text = text.replace(".endc\n.end", control + "\n.endc\n.end")
-    (folder / "core.sp").write_text(text)
-    print(f"{part}: simulating {len(steps)} conversions, {stop * 1e6:.2f} us", flush=True)
-    done = subprocess.run(["ngspice", "-b", "core.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "core.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).splitlines()
-              if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()]
-    if done.returncode != 0 or errors or not (folder / "samples.txt").exists():
-        raise SystemExit(f"ngspice failed: {errors[:2] or done.returncode}; see {folder}/core.log")
-    return folder, read_samples(folder / "samples.txt", len(steps))
+    results, counts, cpus = {}, {}, {}
+    lock = threading.Lock()
+
+    def one(part, work):
+        session = Session(env, part, f"{title}, {part}", settled)
+        try:
+            result = work(session)
+            cpu = session.close()
+        except BaseException:
+            session.abort()
+            raise
+        with lock:
+            results[part], counts[part], cpus[part] = result, session.conversions(), cpu
+        print(f"{part}: {session.conversions():.2f} conversions simulated, {cpu:.0f} CPU-s", flush=True)
+
+    with ThreadPoolExecutor(max_workers=parallel_jobs(len(jobs))) as pool:
+        futures = [pool.submit(one, part, work) for part, work in jobs.items()]
+        for future in futures:
+            future.result()
+    return results, counts, cpus
 
 
-def simulate_parts(parts, title):
-    """Run several schedules side by side, one ngspice thread each, and return their conversions in order."""
-    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-        futures = [pool.submit(simulate, steps, f"{title}, part {index + 1}", part=f"part{index + 1}")
-                   for index, steps in enumerate(parts)]
-        return [future.result()[1] for future in futures]
-
-
-def read_samples(path, count):
-    """The raw outputs once a period, in the middle of phi2 where they are stable."""
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 2 * (3 + len(RAW)):
-        raise SystemExit(f"{path}: unexpected shape {data.shape}")
-    time = data[:, 0]
-    columns = {name: data[:, 2 * index + 1] for index, name in enumerate(["clk", "outp", "outn", *RAW])}
-    start = first_conversion_start()
-    instants = start + PERIOD * (np.arange(CYCLES * (count + 1)) + 0.75)
-    instants = instants[instants < time[-1]]
-    picked = {name: np.interp(instants, time, column) for name, column in columns.items()}
-    bits = {name: (picked[name] > 0.5).astype(int) for name in RAW}
-    for name in RAW:
-        unsettled = np.abs(picked[name] - 0.5) < 0.4
-        if unsettled.any():
-            raise SystemExit(f"{name} is between levels at {instants[unsettled][0] * 1e9:.1f} ns")
-    conversions = split_conversions(*(bits[name] for name in ["raw_first", "raw_d1", "raw_d2", "raw_f1", "raw_f2", "raw_r"]))
-    if len(conversions) != count:
-        raise SystemExit(f"expected {count} conversions in the raw stream, found {len(conversions)}")
-    return conversions
+def residues(folder, starts):
+    """The differential residue just before each strobe, in volts, from a session's waveforms."""
+    data = np.loadtxt(Path(folder) / "samples.txt")
+    if data.ndim != 2 or data.shape[1] != 2 * (3 + len(RAW_COLUMNS)):
+        raise SystemExit(f"{folder}/samples.txt: unexpected shape {data.shape}")
+    time, difference = data[:, 0], data[:, 3] - data[:, 5]
+    instants = np.array([[start + cycle * PERIOD - 1e-9 for cycle in range(1, CYCLES + 1)] for start in starts])
+    if instants.max() > time[-1]:
+        raise SystemExit(f"{folder}/samples.txt ends before the last strobe")
+    return np.interp(instants, time, difference)
 
 
 def report(steps, conversions, gain=None):

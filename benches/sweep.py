@@ -1,56 +1,79 @@
 """DC sweep across both thresholds, test mode with R forced to 0."""
 
+import os
+
 import numpy as np
 
-from coresim import Step, report, simulate_parts
+from coresim import Step, environment, report, run_sessions, settle_amplifier
 
-LSB = 1.2 / 1024
-TRANSFER = 0.99
 STEPS_EACH_SIDE = 9
+PARTS_EACH_THRESHOLD = 2
 
 
-def inputs():
-    offsets = LSB * np.arange(-STEPS_EACH_SIDE, STEPS_EACH_SIDE + 1)
-    return [sign * 0.15 / TRANSFER + offset for sign in (-1, 1) for offset in offsets]
+def say(text):
+    print(text, flush=True)
+
+
+def inputs(threshold, steps_each_side):
+    from pigmet.codes import LSB_V, nominal_input
+
+    return nominal_input(threshold) + LSB_V * np.arange(-steps_each_side, steps_each_side + 1)
 
 
 def main():
     from pigmet.codes import raw_code
     from pigmet.sweep import threshold_misses
 
-    # Sweep each threshold in its own transient, side by side
-    steps = [Step(vin, test=1, force_r=0) for vin in inputs()]
-    half = len(steps) // 2
-    lower, upper = simulate_parts([steps[:half], steps[half:]], "DC sweep across both thresholds")
-    conversions = lower + upper
-    report(steps, conversions)
+    # Wider sweeps are make targets
+    steps_each_side = int(os.environ.get("PIGMET_SWEEP_STEPS", STEPS_EACH_SIDE))
+    env = environment()
+    settled = settle_amplifier(env)
 
-    # Judge each threshold on its own half of the sweep
-    levels = np.array([step.vin for step in steps])
+    # Split each threshold's sweep into parts that run side by side
+    levels = {threshold: inputs(threshold, steps_each_side) for threshold in (1, 2)}
+    jobs, parts = {}, {}
+    for threshold, values in levels.items():
+        for index, chunk in enumerate(np.array_split(values, PARTS_EACH_THRESHOLD)):
+            steps = [Step(float(vin), test=1, force_r=0) for vin in chunk]
+            name = f"comparator{threshold}_{index + 1}"
+            parts[name] = (threshold, steps)
+            jobs[name] = (lambda steps: lambda session: session.convert_many(steps))(steps)
+    results, counts, _ = run_sessions(jobs, settled, "DC sweep across both thresholds")
+
     misses = 0
-    for number, part in ((1, slice(0, half)), (2, slice(half, None))):
-        decisions = [getattr(one, f"d{number}")[0] for one in conversions[part]]
-        flags = [getattr(one, f"f{number}")[0] for one in conversions[part]]
-        found, flip, notes = threshold_misses(levels[part], decisions, flags)
+    all_steps, all_conversions = [], []
+    for threshold in (1, 2):
+        names = [name for name, (number, _) in parts.items() if number == threshold]
+        steps = [step for name in names for step in parts[name][1]]
+        conversions = [conversion for name in names for conversion in results[name]]
+        report(steps, conversions)
+        all_steps += steps
+        all_conversions += conversions
+
+        # Judge each threshold on its own half of the sweep
+        decisions = [getattr(one, f"d{threshold}")[0] for one in conversions]
+        flags = [getattr(one, f"f{threshold}")[0] for one in conversions]
+        found, flip, notes = threshold_misses([step.vin for step in steps], decisions, flags)
         where = f"flip at {flip * 1e3:+.3f} mV" if flip is not None else "no flip"
-        print(f"comparator {number}: {where}, {int(np.sum(flags))} flagged inputs, {found} misses")
+        say(f"comparator {threshold}: {where}, {int(np.sum(flags))} flagged inputs, {found} misses")
         for note in notes:
-            print(f"comparator {number}: {note}")
+            say(f"comparator {threshold}: {note}")
         misses += found
 
         # Count flags of the other comparator near this threshold
-        other = 3 - number
-        stray = sum(int(getattr(one, f"f{other}")[0]) for one in conversions[part])
+        other = 3 - threshold
+        stray = sum(int(getattr(one, f"f{other}")[0]) for one in conversions)
         if stray:
-            print(f"comparator {other}: {stray} first-cycle flags near the other threshold")
+            say(f"comparator {other}: {stray} first-cycle flags near the other threshold")
         misses += stray
 
     # Check that raw codes follow the input
-    codes = np.array([raw_code(one) for one in conversions])
+    codes = np.array([raw_code(one) for one in all_conversions])
     reversals = int(np.sum(np.diff(codes) < 0))
-    print(f"raw codes: {' '.join(str(code) for code in codes)}, {reversals} reversals")
+    say(f"raw codes: {' '.join(str(code) for code in codes)}, {reversals} reversals")
     misses += reversals
-    print(f"misses = {misses}")
+    say(f"misses = {misses}")
+    say(f"conversions = {sum(counts.values()):.2f}")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,17 @@ import numpy as np
 CYCLES = 12
 BITS = 10
 FULL_SCALE_V = 1.2
+LSB_V = FULL_SCALE_V / 2 ** BITS
+THRESHOLDS_V = (-FULL_SCALE_V / 8, FULL_SCALE_V / 8)
+TRANSFER = 0.99
+RAW_COLUMNS = ("raw_first", "raw_valid", "raw_d1", "raw_d2", "raw_f1", "raw_f2", "raw_r")
+
+
+def nominal_input(threshold):
+    """The differential input that meets comparator 1 or 2 in cycle 1, for the nominal transfer gain."""
+    if threshold not in (1, 2):
+        raise ValueError(f"no comparator {threshold}")
+    return THRESHOLDS_V[threshold - 1] / TRANSFER
 
 
 @dataclass(frozen=True)
@@ -19,6 +30,11 @@ class Conversion:
     f2: np.ndarray
     r: np.ndarray
 
+    def __post_init__(self):
+        for name in ("d1", "d2", "f1", "f2", "r"):
+            if np.shape(getattr(self, name)) != (CYCLES,):
+                raise ValueError(f"{name} needs {CYCLES} cycles, got shape {np.shape(getattr(self, name))}")
+
     def selections(self):
         """S of each cycle as the sequencer chose it, with R in place of a flagged decision."""
         d1 = np.where(self.f1, self.r, self.d1)
@@ -26,33 +42,64 @@ class Conversion:
         return d1.astype(int) + d2.astype(int) - 1
 
     def first_flag(self):
-        """1 or 2 for a flag of that comparator in cycle 1, else 0."""
+        """1 or 2 for a flag of that comparator in cycle 1, else 0; both at once is an error."""
+        if self.f1[0] and self.f2[0]:
+            raise ValueError("both comparators flagged in cycle 1")
         return 1 if self.f1[0] else 2 if self.f2[0] else 0
 
 
-def split_conversions(first, d1, d2, f1, f2, r):
-    """Cut a stream of per-cycle raw outputs into conversions, starting at each RAW_FIRST.
+def to_bits(name, samples, margin=0.1):
+    """Logic levels (0 to 1) sampled once a cycle, as 0 and 1; a level between them is an error."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1:
+        raise ValueError(f"{name}: expected one sample a cycle")
+    between = np.flatnonzero((samples > margin) & (samples < 1 - margin))
+    outside = np.flatnonzero((samples < -margin) | (samples > 1 + margin) | ~np.isfinite(samples))
+    if len(between) or len(outside):
+        where = between[0] if len(between) else outside[0]
+        raise ValueError(f"{name}: level {samples[where]:.3f} at cycle sample {where} is not a logic level")
+    return (samples > 0.5).astype(int)
 
-    A partial conversion at either end is dropped."""
-    columns = [np.asarray(column) for column in (first, d1, d2, f1, f2, r)]
-    lengths = {len(column) for column in columns}
+
+def split_conversions(columns, expected):
+    """Cut a stream of per-cycle raw outputs into exactly `expected` conversions.
+
+    columns maps every name of RAW_COLUMNS to one 0 or 1 a cycle. Cycles before the first
+    RAW_FIRST must have RAW_VALID low, as after reset. A partial conversion, a repeated
+    RAW_FIRST, a valid cycle outside any conversion or another count than expected fails."""
+    missing = [name for name in RAW_COLUMNS if name not in columns]
+    if missing:
+        raise ValueError(f"raw stream lacks {', '.join(missing)}")
+    data = {name: np.asarray(columns[name]) for name in RAW_COLUMNS}
+    lengths = {len(column) for column in data.values()}
     if len(lengths) != 1:
         raise ValueError(f"raw columns of unequal length: {sorted(lengths)}")
-    for column in columns:
+    for name, column in data.items():
         if column.ndim != 1 or not np.isin(column, (0, 1)).all():
-            raise ValueError("raw columns must hold only 0 and 1")
-    first = columns[0].astype(bool)
+            raise ValueError(f"{name} must hold only 0 and 1")
+    first = data["raw_first"].astype(bool)
+    valid = data["raw_valid"].astype(bool)
     starts = np.flatnonzero(first)
+    if not len(starts):
+        raise ValueError("no RAW_FIRST in the raw stream")
+    if valid[:starts[0]].any():
+        raise ValueError("RAW_VALID before the first RAW_FIRST")
     conversions = []
     for start in starts:
         stop = start + CYCLES
         if stop > len(first):
-            break
+            raise ValueError(f"partial conversion at cycle {start}: {len(first) - start} of {CYCLES} cycles")
         if first[start + 1:stop].any():
             raise ValueError(f"RAW_FIRST again inside the conversion that starts at cycle {start}")
-        conversions.append(Conversion(*(column[start:stop].astype(bool) for column in columns[1:])))
-    if not conversions:
-        raise ValueError("no whole conversion in the raw stream")
+        if not valid[start:stop].all():
+            raise ValueError(f"RAW_VALID low inside the conversion that starts at cycle {start}")
+        conversions.append(Conversion(*(data[name][start:stop].astype(bool)
+                                        for name in ("raw_d1", "raw_d2", "raw_f1", "raw_f2", "raw_r"))))
+    tail = starts[-1] + CYCLES
+    if valid[tail:].any():
+        raise ValueError(f"valid cycles after the last conversion, from cycle {tail}")
+    if len(conversions) != expected:
+        raise ValueError(f"expected {expected} conversions in the raw stream, found {len(conversions)}")
     return conversions
 
 
