@@ -196,6 +196,7 @@ class Session:
         self.level = {"vin": 0.0, "test": 1, "force": 0, "rst": 0}
         self.outcomes = []
         self.starts = []
+        self.first_stop_cpu = None
         self.send(["source core.sp"])
 
     # Deck without an analysis; the session drives it
@@ -334,7 +335,14 @@ option klu
         if not when <= values["time"] < when + 5e-9:
             raise SystemExit(f"{self.part}: asked to stop at {when * 1e9:.2f} ns, stopped at {values['time'] * 1e9:.2f} ns")
         self.paused = values["time"]
+        if self.first_stop_cpu is None:
+            self.first_stop_cpu = self.cpu()
         return values
+
+    def cpu(self):
+        """CPU seconds of the running ngspice so far."""
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def begin(self, step):
         """Schedule the input and pins of a conversion after a reset and return its start."""
@@ -455,7 +463,8 @@ def run_sessions(jobs, settled, title):
             raise
         with lock:
             results[part], counts[part], cpus[part] = result, session.conversions(), cpu
-        print(f"{part}: {session.conversions():.2f} conversions simulated, {cpu:.0f} CPU-s", flush=True)
+        print(f"{part}: {session.conversions():.2f} conversions simulated, {cpu:.0f} CPU-s, "
+              f"{session.first_stop_cpu:.0f} of them to the first stop", flush=True)
 
     with ThreadPoolExecutor(max_workers=parallel_jobs(len(jobs))) as pool:
         futures = [pool.submit(one, part, work) for part, work in jobs.items()]
