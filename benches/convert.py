@@ -8,6 +8,7 @@ from coresim import Step, environment, report, residues, run_sessions, settle_am
 
 DC_INPUTS = (-0.45, -0.22, 0.03, 0.27, 0.52)
 INPUTS_A_PART = 3
+LIMIT_A_PART = 9
 
 
 def say(text):
@@ -21,7 +22,7 @@ def convert_inputs(settled, inputs):
              for index in range(0, len(steps), INPUTS_A_PART)}
     jobs = {part: (lambda chunk: lambda session: (session.convert_many(chunk), session.folder, session.starts))(chunk)
             for part, chunk in parts.items()}
-    results, counts, _ = run_sessions(jobs, settled, "DC inputs in test mode")
+    results, counts, _ = run_sessions(jobs, settled, "DC inputs in test mode", INPUTS_A_PART + 1)
     for part, chunk in parts.items():
         conversions, folder, starts = results[part]
         say(f"{part}:")
@@ -50,7 +51,8 @@ def tester(settled):
         return search, None, session.convert_many(high_dc)
 
     try:
-        results, counts, _ = run_sessions({"lower": lower, "upper": upper}, settled, "tester procedure")
+        results, counts, _ = run_sessions({"lower": lower, "upper": upper}, settled, "tester procedure",
+                                          LIMIT_A_PART)
     except WindowNotFound as error:
         raise SystemExit(f"tester: {error}")
     (first, step_pair, dc_low), (second, _, dc_high) = results["lower"], results["upper"]

@@ -172,8 +172,10 @@ class Session:
     initial conditions; a conversion that the tester cuts after cycle 1, or the last one asked
     for, is followed by a reset pulse before the next."""
 
-    def __init__(self, env, part, title, settled, saves=()):
+    def __init__(self, env, part, title, settled, limit, halt=None):
         self.env = env
+        self.limit = limit
+        self.halt = halt or threading.Event()
         self.part = part
         self.vdd = float(env["SIGNOFF_VDD"])
         self.folder = Path(env["SIGNOFF_DIR"]) / part
@@ -181,29 +183,26 @@ class Session:
         link = self.folder / "pigmet_cosim.so"
         if not link.exists():
             link.symlink_to(COSIM)
-        (self.folder / "core.sp").write_text(self.deck(title, settled, saves))
+        (self.folder / "core.sp").write_text(self.deck(title, settled))
         self.log = open(self.folder / "core.log", "w")
         self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p"], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         bufsize=1)
-        self.cpu_start = os.times()
         self.marker = 0
         self.running = False
         self.paused = 0.0
-        self.free_running = False
         self.points = {"vin": [], "test": [], "force": [], "rst": [(0.0, 0.0)]}
         self.changed = set(self.points)
         self.level = {"vin": 0.0, "test": 1, "force": 0, "rst": 0}
-        self.outcomes = []
         self.starts = []
         self.first_stop_cpu = None
         self.send(["source core.sp"])
 
-    # Deck without an analysis; the session drives it
-    def deck(self, title, settled, saves):
+    def deck(self, title, settled):
+        """The converter deck without an analysis, which the session starts and stops."""
         vdd = self.vdd
         threshold = vdd / 2
-        nodes = " ".join(["clk", "outp", "outn", *RAW_COLUMNS, *saves])
+        nodes = " ".join(["clk", "outp", "outn", *RAW_COLUMNS])
         initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in settled.items())
         return f"""* Pigmet whole converter: {title}
 .include {self.env['SIGNOFF_HEADER']}
@@ -266,8 +265,8 @@ option klu
 .end
 """
 
-    # Talk to ngspice
     def send(self, commands):
+        """Send commands and return ngspice's answer up to a marker echoed after them."""
         self.marker += 1
         mark = f"@@{self.part}:{self.marker}"
         for command in commands:
@@ -311,6 +310,11 @@ option klu
 
     def run_until(self, when):
         """Simulate up to `when` and return the raw outputs there."""
+        if self.halt.is_set():
+            raise SystemExit(f"{self.part}: stopped because another part failed")
+        if when > self.limit * CONVERSION:
+            raise SystemExit(f"{self.part}: going on to {when * 1e9:.0f} ns would pass the limit of "
+                             f"{self.limit} conversions")
         commands = []
         for name in sorted(self.changed):
             for source, points in self.pwl(name).items():
@@ -373,8 +377,7 @@ option klu
 
     def convert(self, vin, force_r, finish):
         """Convert one input in test mode; finish(first) decides after cycle 1 whether to go on."""
-        step = Step(vin, 1, force_r)
-        start = self.begin(step)
+        start = self.begin(Step(vin, 1, force_r))
         self.starts.append(start)
         head = self.read_cycles(start, [1])
         bits = {name: to_bits(f"{self.part} {name}", column) for name, column in head.items()}
@@ -382,20 +385,15 @@ option klu
             raise SystemExit(f"{self.part}: no RAW_FIRST with RAW_VALID in cycle 1 at {vin * 1e3:+.3f} mV")
         first = FirstCycle(*(bool(bits[f"raw_{name}"][0]) for name in ("d1", "d2", "f1", "f2", "r")))
         if not finish(first):
-            outcome = Outcome(vin, force_r, first)
-            self.outcomes.append((step, outcome, 2))
-            return outcome
+            return Outcome(vin, force_r, first)
         tail = self.read_cycles(start, range(2, CYCLES + 1))
         columns = {name: head[name] + tail[name] for name in RAW_COLUMNS}
-        conversion = self.split(columns, 1)[0]
-        outcome = Outcome(vin, force_r, first, conversion)
-        self.outcomes.append((step, outcome, CYCLES + 1))
-        return outcome
+        return Outcome(vin, force_r, first, self.split(columns, 1)[0])
 
     def convert_many(self, steps):
         """Convert a fixed list of steps back to back."""
         starts = [self.begin(steps[0])]
-        for before, after in zip(steps, steps[1:]):
+        for after in steps[1:]:
             start = starts[-1] + CONVERSION
             # Move the input mid-conversion, far from the track phase
             self.schedule("vin", start - CONVERSION / 2, after.vin)
@@ -409,10 +407,7 @@ option klu
             part = self.read_cycles(start, range(1, CYCLES + 1))
             for name in RAW_COLUMNS:
                 columns[name] += part[name]
-        conversions = self.split(columns, len(steps))
-        for step, conversion in zip(steps, conversions):
-            self.outcomes.append((step, conversion, CYCLES))
-        return conversions
+        return self.split(columns, len(steps))
 
     def split(self, columns, expected):
         bits = {name: to_bits(f"{self.part} {name}", column) for name, column in columns.items()}
@@ -430,13 +425,14 @@ option klu
         if self.running:
             self.send([f"wrdata samples.txt v(clk) v(outp) v(outn) "
                        + " ".join(f"v({name})" for name in RAW_COLUMNS), *commands])
+        # Read this process's own CPU, because children's totals mix the sessions that run side by side
+        cpu = self.cpu()
         self.process.stdin.write("quit\n")
         self.process.stdin.flush()
         rest, _ = self.process.communicate(timeout=60)
         self.log.write(rest)
         self.log.close()
-        finished = os.times()
-        return finished.children_user - self.cpu_start.children_user
+        return cpu
 
     def abort(self):
         if self.process.poll() is None:
@@ -445,21 +441,25 @@ option klu
         self.log.close()
 
 
-def run_sessions(jobs, settled, title):
+def run_sessions(jobs, settled, title, limit):
     """Run work(session) for each part side by side and return results, conversions and CPU seconds.
 
-    jobs maps a part's name to a function of its session."""
+    jobs maps a part's name to a function of its session; each session may simulate at most
+    `limit` conversions, resets included."""
     env = environment()
     results, counts, cpus = {}, {}, {}
     lock = threading.Lock()
+    halt = threading.Event()
 
     def one(part, work):
-        session = Session(env, part, f"{title}, {part}", settled)
+        session = Session(env, part, f"{title}, {part}", settled, limit, halt=halt)
         try:
             result = work(session)
             cpu = session.close()
         except BaseException:
+            halt.set()
             session.abort()
+            print(f"{part}: failed after {session.conversions():.2f} conversions", flush=True)
             raise
         with lock:
             results[part], counts[part], cpus[part] = result, session.conversions(), cpu

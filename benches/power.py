@@ -16,7 +16,7 @@ def main():
     settled = settle_amplifier(env)
 
     # Run two conversions in normal mode and keep the second
-    session = Session(env, "core", "power over one conversion", settled)
+    session = Session(env, "core", "power over one conversion", settled, 3)
     try:
         session.convert_many([Step(0.31, 0, 0), Step(-0.27, 0, 0)])
         currents = " ".join(f"i({name})" for name in sources)

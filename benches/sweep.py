@@ -38,7 +38,8 @@ def main():
             name = f"comparator{threshold}_{index + 1}"
             parts[name] = (threshold, steps)
             jobs[name] = (lambda steps: lambda session: session.convert_many(steps))(steps)
-    results, counts, _ = run_sessions(jobs, settled, "DC sweep across both thresholds")
+    longest = max(len(steps) for _, steps in parts.values())
+    results, counts, _ = run_sessions(jobs, settled, "DC sweep across both thresholds", longest + 1)
 
     misses = 0
     all_steps, all_conversions = [], []

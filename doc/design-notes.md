@@ -42,12 +42,20 @@ Each entry is a failure met while building the first cut of the converter, with 
 
 ## Whole converter
 
-**Output common mode after power-up.** The first conversion after a 1 µs reset had its output common mode near 0.55 V in transfer, so the first decision was wrong and the residue ran out of range. After a 2 µs reset the common mode in transfer was still 40 mV low, and the first conversion of the sweep decided wrongly 7 mV below the −1/4 threshold. The common mode in transfer settles only after about 2.6 µs in the converter, against about 1.6 µs for the amplifier alone. The whole-converter benches now hold reset for 3 µs, and the first conversion after it matched the second exactly in a probe run. Faster start-up is still wanted.
+The whole-converter benches (sweep, convert and power) run the transistor-level core with the sequencer in d_cosim. Each run first simulates the amplifier alone for 2 µs and then starts every converter transient from the settled common-mode loop. Figures below are schematic, from `signoff sim` runs whose folders under `build/signoff/` are named.
+
+**Output common mode after power-up.** The amplifier's switched-capacitor common-mode loop takes about 2.6 µs to settle inside the converter from a plain operating point, so the first cut held every transient in reset for 3 µs, worth five conversions. The benches now take the settled control node (CMCTRL) and the settled output common mode from the amplifier-alone transient, which costs about 4 CPU-s, and give them to the converter as initial conditions with a reset of two periods. Giving CMCTRL alone was not enough. At the operating point the amplifier is open loop in transfer, so its outputs sat at 1.465 V and charged the sense capacitors far from their settled voltage, and the first conversion of −100 mV decided S = −1 in cycle 1 where the second decided 0 (probe1, tt). With the output common mode given as well, the common mode was 806.3 mV at the first strobe against 804.8 mV settled, and the first conversion after reset matched the second in every decision and flag, with residues within 0.4 mV up to cycle 8 (probe2, tt, `PIGMET_INPUTS=-0.1,-0.1`).
 
 **Residue out of range during reset.** With SAMPLE high and XFER low in reset, every phi2 amplified with C1 at VCM, so the residue doubled until the amplifier saturated. Reset now holds XFER high too, so the loop alternates between track and transfer.
+
+**Fixed window search.** The first cut's convert bench tried ±2 mV about each nominal threshold, so it found no window where the window had moved (ss_cold flagged nothing from −153.5 to −149.5 mV). The tester procedure in `pigmet/tester.py` now looks for each window from the raw first-cycle outputs, as a production tester would. It starts at the nominal threshold, reads the comparator's own cycle-1 decision to know on which side the input lies, steps outwards by 3, 6, 12 and 24 mV up to ±42 mV (4σ of the first cut's offset spread at ss_cold), bisects down to 0.5 mV, and stops at the first input flagged in cycle 1. That input is converted again with the other FORCE_R, and moves inwards by 0.5 mV if the second conversion leaves the window. At ss_hot comparator 1 decided above at the nominal input and was flagged 3 mV lower, and comparator 2 was flagged with R = 1 but not with R = 0 at its nominal input, so the pair moved 0.5 mV inwards (conv_sshot).
+
+**Adaptive conversions in one transient.** A search needs the first-cycle outcome of one conversion before it chooses the next input. The benches run ngspice in pipe mode, stop after each cycle's raw outputs, alter the piecewise-linear input, TEST and FORCE_R sources and resume. A probe that is not flagged is cut after cycle 1 by a reset pulse, so it costs two periods, and a flagged probe runs on to its end and becomes half of the pair. Separate transients in rounds would each pay the start-up and operating point and a two-period reset, about 18 CPU-s at ss_hot (27 CPU-s to a session's first stop, less 3.55 periods of transient at 6 CPU-s a period), against 12 CPU-s for a cut probe in a session, and a flagged probe would need another round to finish, so the stop-resume session was kept. The 24 stops of a conversion cost little: 189 CPU-s for 2.23 conversions in a session against 172 CPU-s for the same deck in one batch transient (probe1 and a copy of its deck, at different loads on this machine).
 
 **Window in the converter wider than on the window bench.** With the replica's ready NAND scaled by 21, the window bench read Vp = 3.8 mV at tt, but in the converter both comparators flagged over 12 mV or more, a half-width of about 6 mV, and comparator 1's window ran past the sweep's lower end. A probe of the ready edges showed that a shift of 10 ps between the comparator's and the replica's ready edges is enough, because τ is about 24 ps. Window-bench runs with other residue sources showed the cause: with 10 kΩ and 0.3 pF a side the thresholds moved to ±174 mV and Vp to 5.2 mV, so the comparators' kickback into the residue node sets both. The amplifier's output is a weaker source than the bench's 1 kΩ and 1 pF. The replica's ready NAND is now scaled by 23, which puts the window bench at 2.3 to 2.7 mV at tt (21 gave 3.8 mV, 25 gave 1.2 mV, 28 closed the window), and the sweep now reaches ±9 LSB around each threshold. The bench's residue source must be made to model the amplifier's output, and the kickback must be matched or reduced, with the replica rework.
 
 **Flip point inside the window.** The comparators' own decisions inside a window are replaced by R, and in the converter they fell almost all one way, so their flip sat at one edge of the window and flags 6.5 mV from it counted as misses. The sweep now places the flip between the unflagged decisions, which are the ones the converter uses, and counts a flag as a miss when it lies more than 6 mV from that point.
 
-**Simulation time.** A conversion took about 90 s at first. KLU and a 1 ns output step, which no longer caps the internal step, brought it to about 35 s.
+**Stray first-cycle flag (open).** At tt the DC input of −220 mV was flagged by comparator 1 in cycle 1 with its residue at −217.8 mV, 68 mV from the threshold, in the conversion that followed −450 mV back to back (conv_tt, part lower). R was 0 there, so the code was not changed, but a flagged decision with R = 1 would have been. The same input at ss_hot was not flagged in cycle 1 (conv_sshot). The sub-ADC's flag path must explain this.
+
+**Simulation time.** A conversion took about 90 s at first. KLU and a 1 ns output step, which no longer caps the internal step, brought it to about 35 s on an idle core. With three other workers on the machine a conversion took 80 to 150 CPU-s (conv_tt: 442 CPU-s for 5.56 conversions in one part, 1003 CPU-s for 6.89 in the other, whose conversions sat in the window more often).
