@@ -8,10 +8,17 @@ WIDE_STEPS ?= 20
 
 .PHONY: all cosim test pytest signoff sweep-wide lock clean
 
+DEMO_LOG := build/signoff/demo/spec/convert/tt/command.log
+
 # Convert a few DC inputs at typical and print codes and flags
+# The bench prints no sign-off figure in this mode, so signoff's verdict is set aside and the
+# bench's own log decides.
 all: cosim
-	PIGMET_INPUTS=$(DEMO_INPUTS) signoff sim signoff/pigmet.toml convert --corner tt --samples 0 --out build/signoff/demo
-	@cat build/signoff/demo/spec/convert/tt/command.log
+	@echo "converting $(DEMO_INPUTS) V at tt in test mode with R = 0 (a few minutes)"
+	-@PIGMET_INPUTS=$(DEMO_INPUTS) signoff sim signoff/pigmet.toml convert --corner tt --samples 0 \
+	  --out build/signoff/demo > build/signoff-demo.log 2>&1
+	@cat $(DEMO_LOG) 2>/dev/null || cat build/signoff-demo.log
+	@grep -q "^conversions = " $(DEMO_LOG)
 
 # Build the sequencer for ngspice's d_cosim
 # vlnggen names its library after a .v source, so with .sv sources it writes a bare .so.
