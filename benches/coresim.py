@@ -450,15 +450,19 @@ def run_sessions(jobs, settled, title, limit):
     results, counts, cpus = {}, {}, {}
     lock = threading.Lock()
     halt = threading.Event()
+    failures = []
 
     def one(part, work):
         session = Session(env, part, f"{title}, {part}", settled, limit, halt=halt)
         try:
             result = work(session)
             cpu = session.close()
-        except BaseException:
+        except BaseException as error:
             halt.set()
             session.abort()
+            with lock:
+                counts[part] = session.conversions()
+                failures.append(error)
             print(f"{part}: failed after {session.conversions():.2f} conversions", flush=True)
             raise
         with lock:
@@ -467,9 +471,12 @@ def run_sessions(jobs, settled, title, limit):
               f"{session.first_stop_cpu:.0f} of them to the first stop", flush=True)
 
     with ThreadPoolExecutor(max_workers=parallel_jobs(len(jobs))) as pool:
-        futures = [pool.submit(one, part, work) for part, work in jobs.items()]
-        for future in futures:
-            future.result()
+        for part, work in jobs.items():
+            pool.submit(one, part, work)
+    # Raise the first failure, not a part that was stopped because of it
+    if failures:
+        print(f"conversions = {sum(counts.values()):.2f}", flush=True)
+        raise failures[0]
     return results, counts, cpus
 
 
