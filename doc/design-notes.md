@@ -48,7 +48,15 @@ The whole-converter benches (sweep, convert and power) run the transistor-level 
 
 **Residue out of range during reset.** With SAMPLE high and XFER low in reset, every phi2 amplified with C1 at VCM, so the residue doubled until the amplifier saturated. Reset now holds XFER high too, so the loop alternates between track and transfer.
 
-**Fixed window search.** The first cut's convert bench tried ±2 mV about each nominal threshold, so it found no window where the window had moved (ss_cold flagged nothing from −153.5 to −149.5 mV). The tester procedure in `pigmet/tester.py` now looks for each window from the raw first-cycle outputs, as a production tester would. It starts at the nominal threshold, reads the comparator's own cycle-1 decision to know on which side the input lies, steps outwards by 3, 6, 12 and 24 mV up to ±42 mV (4σ of the first cut's offset spread at ss_cold), bisects down to 0.5 mV, and stops at the first input flagged in cycle 1. That input is converted again with the other FORCE_R, and moves inwards by 0.5 mV if the second conversion leaves the window. At ss_hot comparator 1 decided above at the nominal input and was flagged 3 mV lower, and comparator 2 was flagged with R = 1 but not with R = 0 at its nominal input, so the pair moved 0.5 mV inwards (conv_sshot).
+**Fixed window search.** The first cut's convert bench tried ±2 mV about each nominal threshold, so it found no window where the window had moved (ss_cold flagged nothing from −153.5 to −149.5 mV). The tester procedure in `pigmet/tester.py` now looks for each window from the raw first-cycle outputs, as a production tester would. It starts at the nominal threshold, reads the comparator's own cycle-1 decision to know on which side the input lies, steps outwards by 3, 6, 12 and 24 mV up to ±42 mV (4σ of the first cut's offset spread at ss_cold), bisects down to 0.5 mV, and stops at the first input flagged in cycle 1. That input is converted again with the other FORCE_R, and moves inwards by 0.5 mV if the second conversion leaves the window. The results of the convert bench at each corner are below. At ss_hot comparator 2 was flagged with R = 1 but not with R = 0 at its nominal input, so the pair moved 0.5 mV inwards. At ss_cold both thresholds lie about 12 mV outside their nominal inputs. At ff_hot the thresholds lie about 9 mV inside them, and both comparators flip within 0.375 mV with no flag, so the bench fails there until the window opens.
+
+| Corner | Run | Window pairs at | G | step_lsb | dc_error_lsb | Conversions |
+|---|---|---|---|---|---|---|
+| tt | conv_tt | −151.5, +151.5 mV | 1.9578 | 1.219 | 0.080 | 12.45 |
+| ss_cold | conv_sscold | −163.5, +163.5 mV | 1.9673 | 0.842 | 0.179 | 13.95 |
+| ss_hot | conv_sshot | −154.5, +152.0 mV | 1.9581 | 0.964 | 0.093 | 14.12 |
+| ff_cold | conv_ffcold | −151.5, +151.5 mV | 1.9559 | 1.098 | 0.094 | 12.45 |
+| ff_hot | conv_ffhot | none (no flag between −142.89 and −142.52 mV) | | | | 4.12 |
 
 **Adaptive conversions in one transient.** A search needs the first-cycle outcome of one conversion before it chooses the next input. The benches run ngspice in pipe mode, stop after each cycle's raw outputs, alter the piecewise-linear input, TEST and FORCE_R sources and resume. A probe that is not flagged is cut after cycle 1 by a reset pulse, so it costs two periods, and a flagged probe runs on to its end and becomes half of the pair. Separate transients in rounds would each pay the start-up and operating point and a two-period reset, about 18 CPU-s at ss_hot (27 CPU-s to a session's first stop, less 3.55 periods of transient at 6 CPU-s a period), against 12 CPU-s for a cut probe in a session, and a flagged probe would need another round to finish, so the stop-resume session was kept. The 24 stops of a conversion cost little: 189 CPU-s for 2.23 conversions in a session against 172 CPU-s for the same deck in one batch transient (probe1 and a copy of its deck, at different loads on this machine).
 
