@@ -1,6 +1,7 @@
 """Tester procedure on the whole converter: window search, G solve, step and DC codes."""
 
 import os
+from functools import partial
 
 import numpy as np
 
@@ -15,13 +16,16 @@ def say(text):
     print(text, flush=True)
 
 
+def convert_chunk(steps, session):
+    return session.convert_many(steps), session.folder, session.starts
+
+
 def convert_inputs(settled, inputs):
     """Convert the given DC inputs in test mode with R forced to 0 and print what came out."""
     steps = [Step(vin, 1, 0) for vin in inputs]
     parts = {f"inputs{index // INPUTS_A_PART + 1}": steps[index:index + INPUTS_A_PART]
              for index in range(0, len(steps), INPUTS_A_PART)}
-    jobs = {part: (lambda chunk: lambda session: (session.convert_many(chunk), session.folder, session.starts))(chunk)
-            for part, chunk in parts.items()}
+    jobs = {part: partial(convert_chunk, chunk) for part, chunk in parts.items()}
     results, counts, _ = run_sessions(jobs, settled, "DC inputs in test mode", INPUTS_A_PART + 1)
     for part, chunk in parts.items():
         conversions, folder, starts = results[part]

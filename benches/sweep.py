@@ -1,6 +1,7 @@
 """DC sweep across both thresholds, test mode with R forced to 0."""
 
 import os
+from functools import partial
 
 import numpy as np
 
@@ -12,6 +13,10 @@ PARTS_EACH_THRESHOLD = 2
 
 def say(text):
     print(text, flush=True)
+
+
+def convert_steps(steps, session):
+    return session.convert_many(steps)
 
 
 def inputs(threshold, steps_each_side):
@@ -37,7 +42,7 @@ def main():
             steps = [Step(float(vin), test=1, force_r=0) for vin in chunk]
             name = f"comparator{threshold}_{index + 1}"
             parts[name] = (threshold, steps)
-            jobs[name] = (lambda steps: lambda session: session.convert_many(steps))(steps)
+            jobs[name] = partial(convert_steps, steps)
     longest = max(len(steps) for _, steps in parts.values())
     results, counts, _ = run_sessions(jobs, settled, "DC sweep across both thresholds", longest + 1)
 
