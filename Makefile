@@ -15,8 +15,8 @@ DEMO_LOG := build/signoff/demo/spec/convert/tt/command.log
 # bench's own log decides.
 all: cosim
 	@echo "converting $(DEMO_INPUTS) V at tt in test mode with R = 0 (a few minutes)"
-	-@PIGMET_INPUTS=$(DEMO_INPUTS) signoff sim signoff/pigmet.toml convert --corner tt --samples 0 \
-	  --out build/signoff/demo > build/signoff-demo.log 2>&1
+	@PIGMET_INPUTS=$(DEMO_INPUTS) signoff sim signoff/pigmet.toml convert --corner tt --samples 0 \
+	  --out build/signoff/demo > build/signoff-demo.log 2>&1 || true
 	@cat $(DEMO_LOG) 2>/dev/null || cat build/signoff-demo.log
 	@grep -q "^conversions = " $(DEMO_LOG)
 
