@@ -39,7 +39,7 @@ lampop aoutp vcm 1g
 lampon aoutn vcm 1g
 lampsp asp vcmi 1g
 lampsn asn vcmi 1g
-lampct xamp.cmctrl aib 1g
+lampct xamp.cmctrl xamp.vbref 1g
 
 * transfer: C1 and C2 in feedback, extra 0.5 pF and 0.1 pF load, phase 2 held
 xxfr vdd 0 xinp xinn xoutp xoutn xvcm xib xph1 xph2 pigmet_ota
@@ -63,7 +63,7 @@ lxfrop xoutp vcm 1g
 lxfron xoutn vcm 1g
 lxfrsp xsp vcmi 1g
 lxfrsn xsn vcmi 1g
-lxfrct xxfr.cmctrl xib 1g
+lxfrct xxfr.cmctrl xxfr.vbref 1g
 
 * hold: C2 in feedback, C1 loads the output, phase 1 held
 xhld vdd 0 hinp hinn houtp houtn hvcm hib hph1 hph2 pigmet_ota
@@ -89,11 +89,11 @@ lhldop houtp vcm 1g
 lhldon houtn vcm 1g
 lhldsp hsp vcmi 1g
 lhldsn hsn vcmi 1g
-lhldct xhld.cmctrl hib 1g
+lhldct xhld.cmctrl xhld.vbref 1g
 
 * common-mode loop in amplify, broken at the CMFB gate, refresh capacitors in the loop
-xcma vdd 0 csp csn coutp coutn cib cgate pigmet_ota_core
-xcmf vdd 0 coutp coutn cvcm cib csense cph1 cph2 pigmet_ota_cmfb
+xcma vdd 0 csp csn coutp coutn cib cgate cvbref pigmet_ota_core
+xcmf vdd 0 coutp coutn cvcm cvbref csense cph1 cph2 pigmet_ota_cmfb
 icm 0 cib 10u
 rcm1 cph1 vdd 50
 rcm2 cph2 0 50
@@ -114,7 +114,7 @@ lcmop coutp vcm 1g
 lcmon coutn vcm 1g
 lcmsp csp vcmi 1g
 lcmsn csn vcmi 1g
-lcmct cgate cib 1g
+lcmct cgate cvbref 1g
 
 * open loop for gain and noise, amplify load, own supply for its power
 xgol gvdd 0 ginp ginn goutp goutn gvcm gib gph1 gph2 pigmet_ota
@@ -129,7 +129,7 @@ xgollp goutp 0 sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3
 xgolln goutn 0 sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3
 lgolop goutp vcm 1g
 lgolon goutn vcm 1g
-lgolct xgol.cmctrl gib 1g
+lgolct xgol.cmctrl xgol.vbref 1g
 
 .control
 op

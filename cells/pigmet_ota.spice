@@ -1,53 +1,74 @@
 * Pigmet residue amplifier
 .subckt pigmet_ota VDD VSS INP INN OUTP OUTN VCM IBIAS PH1 PH2
-xamp VDD VSS INP INN OUTP OUTN IBIAS CMCTRL pigmet_ota_core
-xcmfb VDD VSS OUTP OUTN VCM IBIAS CMCTRL PH1 PH2 pigmet_ota_cmfb
+xamp VDD VSS INP INN OUTP OUTN IBIAS CMCTRL VBREF pigmet_ota_core
+xcmfb VDD VSS OUTP OUTN VCM VBREF CMCTRL PH1 PH2 pigmet_ota_cmfb
 .ends pigmet_ota
 
 * Folded cascode with resistive load
-.subckt pigmet_ota_core VDD VSS INP INN OUTP OUTN IBIAS CMCTRL
+.subckt pigmet_ota_core VDD VSS INP INN OUTP OUTN IBIAS CMCTRL VBREF
 
-* mirror IBIAS in 5 uA units
+* mirror IBIAS in 10 uA units
 XMNREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 m=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ long unit for mirror accuracy, 10 uA
 XMNPB VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 m=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ 10 uA into the PMOS reference
 XMPREF VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1 m=2 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ lvt unit, 0.2 V saturation at 1 uA/um
 
+* bias the degenerated folding sources
+XMPNF VBNF VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1 m=2 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 10 uA
+XMNFK VBNF VBNC NFK VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 AD=0.87 AS=0.87 PD=6.58 PS=6.58 $ cascode copy, matches the fold-node voltage
+XMNFR NFK VBNF NFR VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ one sixteenth of a folding source
+XRNFR NFR VSS VSS sky130_fd_pr__res_high_po W=0.69 L=37.5 $ sixteen times the folding degeneration
+
+* bias the degenerated top sources
+XMNPT VBPT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 m=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ 10 uA
+XMPTK VBPT VBPC PTK VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 AD=4.35 AS=4.35 PD=30.58 PS=30.58 $ cascode copy, matches the top source's drain
+XMPTR PTK VBPT PTR VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 m=4 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ one quarter of a top source
+XRPTR VDD PTR VSS sky130_fd_pr__res_high_po W=0.69 L=30 $ four times the top degeneration
+
+* tail reference for the common-mode feedback
+XMNTR VBREF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 m=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ 10 uA
+XMPTREF VBREF VBREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ one tail unit
+
 * bias the NMOS cascodes
-* The replica cascode sits on a triode device that puts the fold node near 0.3 V.
+* The replica cascode sits on a triode device and a copy of the folding degeneration.
 XMPBN VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1 m=2 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 10 uA
-XMNBK VBNC VBNC NBY VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ cascode density at 10 uA
-XMNBT NBY VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=1 AD=0.232 AS=0.232 PD=2.18 PS=2.18 $ narrow, sets the fold-node level
+XMNBK VBNC VBNC NBY VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 AD=3.48 AS=3.48 PD=24.58 PS=24.58 $ cascode density at 10 uA
+XMNBT NBY VBNC NBR VSS sky130_fd_pr__nfet_01v8 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ triode, sets the folding source's drain margin
+XRNB NBR VSS VSS sky130_fd_pr__res_high_po W=0.69 L=37.5 $ sixteen times the folding degeneration
 
 * bias the PMOS cascodes
 XMNBP VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 m=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ 10 uA
-XMPBK VBPC VBPC PBY VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ cascode density at 10 uA
-XMPBT PBY VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.3 L=1 AD=0.667 AS=0.667 PD=5.18 PS=5.18 $ sets 0.3 V across the top sources
+XMPBK VBPC VBPC PBY VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 AD=4.35 AS=4.35 PD=30.58 PS=30.58 $ cascode density at 10 uA
+XMPBT PBY VBPC PBR VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=1 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ triode, sets the top source's drain margin
+XRPB VDD PBR VSS sky130_fd_pr__res_high_po W=0.69 L=30 $ four times the top degeneration
 
-* tail
-* Only 24 units are placed because the higher drain voltage of the tail raises its share to 130 uA.
-XMPT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1 m=24 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 130 uA
+* tail under common-mode control
+XMPT TAIL CMCTRL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1 m=26 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 265 uA
 
 * input pair
-XMP1 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 m=16 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ gm/Id near 14 for 0.9 mS at 65 uA
-XMP2 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 m=16 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ matches XMP1
+XMP1 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 m=28 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ gm/Id near 13 at 120 uA
+XMP2 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 m=28 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ matches XMP1
 
-* folding sources under common-mode control
-XMNF1 FN CMCTRL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 m=26 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ 130 uA, 0.14 V saturation
-XMNF2 FP CMCTRL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 m=26 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ matches XMNF1
+* degenerated folding sources
+XMNF1 FN VBNF NF1 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 m=16 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ 160 uA
+XMNF2 FP VBNF NF2 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 m=16 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ matches XMNF1
+XRNF1 NF1 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=9.3 $ 0.18 V, sets most of the source noise
+XRNF2 NF2 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=9.3 $ matches XRNF1
 
 * NMOS cascodes
 XMNK1 OUTN VBNC FN VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 m=4 AD=3.48 AS=3.48 PD=24.58 PS=24.58 $ wide for 0.1 V saturation at 0.5 V out
 XMNK2 OUTP VBNC FP VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 m=4 AD=3.48 AS=3.48 PD=24.58 PS=24.58 $ matches XMNK1
 
-* PMOS sources and cascodes
-XMPS1 SN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1 m=13 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 65 uA
-XMPS2 SP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1 m=13 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ matches XMPS1
+* degenerated top sources and PMOS cascodes
+XRPS1 VDD PS1 VSS sky130_fd_pr__res_high_po W=0.69 L=9.2 $ 0.2 V at 40 uA
+XRPS2 VDD PS2 VSS sky130_fd_pr__res_high_po W=0.69 L=9.2 $ matches XRPS1
+XMPS1 SN VBPT PS1 VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 m=13 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 33 uA
+XMPS2 SP VBPT PS2 VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 m=13 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 33 uA
 XMPK1 OUTN VBPC SN VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 m=4 AD=4.35 AS=4.35 PD=30.58 PS=30.58 $ wide for 0.15 V saturation at 1.1 V out
 XMPK2 OUTP VBPC SP VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 m=4 AD=4.35 AS=4.35 PD=30.58 PS=30.58 $ matches XMPK1
 
 * differential load
-XRL1 OUTP RMID VSS sky130_fd_pr__res_high_po W=0.69 L=344 $ 330 kohm in all, 40 dB with the cascode output resistance
-XRL2 RMID OUTN VSS sky130_fd_pr__res_high_po W=0.69 L=344 $ second half of the load
+XRL1 OUTP RMID VSS sky130_fd_pr__res_high_po W=0.69 L=160 $ sets about 40 dB
+XRL2 RMID OUTN VSS sky130_fd_pr__res_high_po W=0.69 L=160 $ second half of the load
 
 * estimated wire load
 CwFN FN VSS 3f
