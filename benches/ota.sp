@@ -116,6 +116,10 @@ lcmsp csp vcmi 1g
 lcmsn csn vcmi 1g
 lcmct cgate cvbref 1g
 
+* thermal-noise reference
+rkt nkt 0 1k
+ckt nkt 0 1p
+
 * open loop for gain and noise, amplify load, own supply for its power
 xgol gvdd 0 ginp ginn goutp goutn gvcm gib gph1 gph2 pigmet_ota
 vgsup gvdd 0 {vdd}
@@ -247,7 +251,7 @@ else
   echo "cm_pm_deg = $&cm_pm_deg"
 end
 
-* input-referred noise of the open loop, thermal floor
+* input-referred noise and noise factor of the open loop at 10 MHz
 alter @itap[acmag] = 0
 alter @itan[acmag] = 0
 alter @itxp[acmag] = 0
@@ -256,12 +260,47 @@ alter @ithp[acmag] = 0
 alter @ithn[acmag] = 0
 alter @itc[acmag] = 0
 alter @vgin[acmag] = 1
-noise v(goutp,goutn) vgin lin 1 10meg 10meg
+noise v(goutp,goutn) vgin lin 1 10meg 10meg 1
 let noise_in_nv = 1e9*inoise_spectrum
-if noise_in_nv > 0
+let pair = 0
+let pair = "onoise.m.xgol.xamp.xmp1.msky130_fd_pr__pfet_01v8_lvt.id"^2 + "onoise.m.xgol.xamp.xmp2.msky130_fd_pr__pfet_01v8_lvt.id"^2
+if (noise_in_nv > 0) & (pair > 0)
+  let noise_factor = onoise_spectrum^2/pair
   echo "noise_in_nv = $&noise_in_nv"
+  echo "noise_factor = $&noise_factor"
 else
   echo "error: noise run failed"
+end
+
+* kT from a 1 kohm, 1 pF reference at the corner's temperature
+noise v(nkt) vgin dec 20 1k 100g
+
+* Integrated output noise of each loop above 1 MHz, where the folding sources'
+* flicker noise has fallen below a few percent of the thermal floor.
+noise v(xoutp,xoutn) vtxp dec 20 1meg 10g
+noise v(houtp,houtn) vthp dec 20 1meg 10g
+noise v(aoutp,aoutn) vtap dec 20 1meg 10g
+
+* Each swept noise run leaves its integrated plot current, numbered in run order.
+let kt = noise4.onoise_total^2*1e-12
+let nxfr = noise6.onoise_total^2
+let nhld = noise8.onoise_total^2
+let namp = noise10.onoise_total^2
+
+* MDAC thermal noise referred to the input, phase by phase: the track phase's
+* kT/C on C1 and C2, the transfer loop, then each later cycle's hold (loop noise
+* and kT/C1 sampled on C1) and amplify, referred back by G^2 = 4 a cycle
+let track_v2 = 2*kt/2e-12
+let transfer_v2 = nxfr
+let later_v2 = (nhld + 2*kt/1e-12 + namp)/3
+let mdac_noise_v2 = track_v2 + transfer_v2 + later_v2
+if (kt > 0) & (nxfr > 0) & (nhld > 0) & (namp > 0)
+  echo "track_noise_v2 = $&track_v2"
+  echo "transfer_noise_v2 = $&transfer_v2"
+  echo "later_noise_v2 = $&later_v2"
+  echo "mdac_noise_v2 = $&mdac_noise_v2"
+else
+  echo "error: loop noise runs failed"
 end
 .endc
 .end

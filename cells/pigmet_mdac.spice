@@ -54,15 +54,27 @@ Xdtrkcp trkb trk VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 Xdtrackn TRACK trkn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two bootswitch inputs
 Xdtrackp TRACK trkn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two bootswitch inputs
 
+* Delay the rise of phase 1 by about 2 ns. C1's bottom plate rests at VCM for
+* that time before it joins the output, which halves the charge that the OTA must
+* return to the output after an amplify phase.
+Xrph1d PH1 ph1r VSS sky130_fd_pr__res_high_po w=0.35 l=24 $ about 2 ns with the cap below
+Xcph1d ph1r VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
+Xph1dan ph1db ph1r VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, slow input edge
+Xph1dap ph1db ph1r VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, slow input edge
+Xph1dbn ph1d ph1db VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ restores the edge
+Xph1dbp ph1d ph1db VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ restores the edge
+
 * C1 to output in the transfer and the hold
 Xgc1ana c1x PH2 gc1a_x VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ logic load only
 Xgc1anb gc1a_x xferi VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ logic load only
 Xgc1apa c1x PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ logic load only
 Xgc1apb c1x xferi VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ logic load only
 Xgc1bna c1y PH1 gc1b_x VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ logic load only
-Xgc1bnb gc1b_x sampleb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ logic load only
+Xgc1bnb gc1b_x sampleb gc1b_y VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ logic load only
+Xgc1bnc gc1b_y ph1d VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ logic load only
 Xgc1bpa c1y PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ logic load only
 Xgc1bpb c1y sampleb VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ logic load only
+Xgc1bpc c1y ph1d VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ logic load only
 Xgc1ona c1sel c1x gc1o_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ or of the two terms
 Xgc1onb gc1o_x c1y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ or of the two terms
 Xgc1opa c1sel c1x VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ or of the two terms
@@ -102,8 +114,16 @@ Xgrefznc grefz_y selzi VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 Xgrefzpa refzx PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic load only
 Xgrefzpb refzx xferb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic load only
 Xgrefzpc refzx selzi VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic load only
-Xdrefztn refz refzx VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ switch gate driver
-Xdrefztp refz refzx VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switch gate driver
+Xgprena prex PH1 gpre_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge at the start of a hold
+Xgprenb gpre_x sampleb gpre_y VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge at the start of a hold
+Xgprenc gpre_y ph1db VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge at the start of a hold
+Xgprepa prex PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge at the start of a hold
+Xgprepb prex sampleb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge at the start of a hold
+Xgprepc prex ph1db VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge at the start of a hold
+Xdrefztna refz refzx gdrefz_x VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switch gate driver, or of both selects
+Xdrefztnb gdrefz_x prex VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switch gate driver, or of both selects
+Xdrefztpa refz refzx VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switch gate driver, or of both selects
+Xdrefztpb refz prex VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switch gate driver, or of both selects
 Xdrefzcn refzb refz VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ complement for the PMOS halves
 Xdrefzcp refzb refz VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ complement for the PMOS halves
 Xgrefnna refnx PH2 grefn_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic load only
@@ -175,6 +195,8 @@ Xlvpn loadp PH1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd
 Xlvpp loadp PH1B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 980 ohm at ss_cold
 
 * estimated wire load
+Cwph1d ph1d VSS 2f
+Cwprex prex VSS 2f
 Cwc1bp c1bp VSS 4f
 Cwc2bp c2bp VSS 4f
 Cwc1tp c1tp VSS 3f
