@@ -22,19 +22,19 @@ Ibias VDD IBIAS 10u
 * Warm-up conversions track a full-scale input (one side at 1.1 V, the other at
 * 0.5 V) and amplify it with S = +1. The input returns to zero before the last
 * track, which leaves the largest amplify step and the largest hold recovery.
-Vinp inp 0 PWL(0n {0.8 + vfs/2} 960n {0.8 + vfs/2} 961n 0.8)
+Vinp inp 0 PWL(0n {0.8 + vfs/2} 560n {0.8 + vfs/2} 561n 0.8)
 Rinp inp VINP 50
-Vinn inn 0 PWL(0n {0.8 - vfs/2} 960n {0.8 - vfs/2} 961n 0.8)
+Vinn inn 0 PWL(0n {0.8 - vfs/2} 560n {0.8 - vfs/2} 561n 0.8)
 Rinn inn VINN 50
 
 * clock, then the last amplify phase and the hold phase after it stretched to 50 ns each
-Vclk clk 0 PWL(0n {vdd} 25n {vdd} 25.5n 0 50n 0 50.5n {vdd} 75n {vdd} 75.5n 0 100n 0 100.5n {vdd} 125n {vdd} 125.5n 0 150n 0 150.5n {vdd} 175n {vdd} 175.5n 0 200n 0 200.5n {vdd} 225n {vdd} 225.5n 0 250n 0 250.5n {vdd} 275n {vdd} 275.5n 0 300n 0 300.5n {vdd} 325n {vdd} 325.5n 0 350n 0 350.5n {vdd} 375n {vdd} 375.5n 0 400n 0 400.5n {vdd} 425n {vdd} 425.5n 0 450n 0 450.5n {vdd} 475n {vdd} 475.5n 0 500n 0 500.5n {vdd} 525n {vdd} 525.5n 0 550n 0 550.5n {vdd} 575n {vdd} 575.5n 0 600n 0 600.5n {vdd} 625n {vdd} 625.5n 0 650n 0 650.5n {vdd} 675n {vdd} 675.5n 0 700n 0 700.5n {vdd} 725n {vdd} 725.5n 0 750n 0 750.5n {vdd} 775n {vdd} 775.5n 0 800n 0 800.5n {vdd} 825n {vdd} 825.5n 0 850n 0 850.5n {vdd} 875n {vdd} 875.5n 0 900n 0 900.5n {vdd} 925n {vdd} 925.5n 0 950n 0 950.5n {vdd} 975n {vdd} 975.5n 0 1000n 0 1000.5n {vdd} 1025n {vdd} 1025.5n 0 1050n 0 1050.5n {vdd} 1075n {vdd} 1075.5n 0 1125n 0 1125.5n {vdd})
+Vclk clk 0 PWL(0n {vdd} 25n {vdd} 25.5n 0 50n 0 50.5n {vdd} 75n {vdd} 75.5n 0 100n 0 100.5n {vdd} 125n {vdd} 125.5n 0 150n 0 150.5n {vdd} 175n {vdd} 175.5n 0 200n 0 200.5n {vdd} 225n {vdd} 225.5n 0 250n 0 250.5n {vdd} 275n {vdd} 275.5n 0 300n 0 300.5n {vdd} 325n {vdd} 325.5n 0 350n 0 350.5n {vdd} 375n {vdd} 375.5n 0 400n 0 400.5n {vdd} 425n {vdd} 425.5n 0 450n 0 450.5n {vdd} 475n {vdd} 475.5n 0 500n 0 500.5n {vdd} 525n {vdd} 525.5n 0 550n 0 550.5n {vdd} 575n {vdd} 575.5n 0 600n 0 600.5n {vdd} 625n {vdd} 625.5n 0 650n 0 650.5n {vdd} 675n {vdd} 675.5n 0 725n 0 725.5n {vdd})
 Rclk clk CLK 50
 
 * modes and selects as the logic would send them
-Vsample sample 0 PWL(0n {vdd} 25.3n {vdd} 25.8n 0 75.3n 0 75.8n {vdd} 125.3n {vdd} 125.8n 0 175.3n 0 175.8n {vdd} 225.3n {vdd} 225.8n 0 275.3n 0 275.8n {vdd} 325.3n {vdd} 325.8n 0 375.3n 0 375.8n {vdd} 425.3n {vdd} 425.8n 0 475.3n 0 475.8n {vdd} 525.3n {vdd} 525.8n 0 575.3n 0 575.8n {vdd} 625.3n {vdd} 625.8n 0 675.3n 0 675.8n {vdd} 725.3n {vdd} 725.8n 0 775.3n 0 775.8n {vdd} 825.3n {vdd} 825.8n 0 875.3n 0 875.8n {vdd} 925.3n {vdd} 925.8n 0 975.3n 0 975.8n {vdd} 1025.3n {vdd} 1025.8n 0)
+Vsample sample 0 PWL(0n {vdd} 25.3n {vdd} 25.8n 0 75.3n 0 75.8n {vdd} 125.3n {vdd} 125.8n 0 175.3n 0 175.8n {vdd} 225.3n {vdd} 225.8n 0 275.3n 0 275.8n {vdd} 325.3n {vdd} 325.8n 0 375.3n 0 375.8n {vdd} 425.3n {vdd} 425.8n 0 475.3n 0 475.8n {vdd} 525.3n {vdd} 525.8n 0 575.3n 0 575.8n {vdd} 625.3n {vdd} 625.8n 0)
 Rsample sample SAMPLE 50
-Vxfer xfer 0 PWL(0n {vdd} 50.3n {vdd} 50.8n 0 100.3n 0 100.8n {vdd} 150.3n {vdd} 150.8n 0 200.3n 0 200.8n {vdd} 250.3n {vdd} 250.8n 0 300.3n 0 300.8n {vdd} 350.3n {vdd} 350.8n 0 400.3n 0 400.8n {vdd} 450.3n {vdd} 450.8n 0 500.3n 0 500.8n {vdd} 550.3n {vdd} 550.8n 0 600.3n 0 600.8n {vdd} 650.3n {vdd} 650.8n 0 700.3n 0 700.8n {vdd} 750.3n {vdd} 750.8n 0 800.3n 0 800.8n {vdd} 850.3n {vdd} 850.8n 0 900.3n 0 900.8n {vdd} 950.3n {vdd} 950.8n 0 1000.3n 0 1000.8n {vdd} 1050.3n {vdd} 1050.8n 0)
+Vxfer xfer 0 PWL(0n {vdd} 50.3n {vdd} 50.8n 0 100.3n 0 100.8n {vdd} 150.3n {vdd} 150.8n 0 200.3n 0 200.8n {vdd} 250.3n {vdd} 250.8n 0 300.3n 0 300.8n {vdd} 350.3n {vdd} 350.8n 0 400.3n 0 400.8n {vdd} 450.3n {vdd} 450.8n 0 500.3n 0 500.8n {vdd} 550.3n {vdd} 550.8n 0 600.3n 0 600.8n {vdd} 650.3n {vdd} 650.8n 0)
 Rxfer xfer XFER 50
 Vselp selp 0 {vdd}
 Rselp selp SELP 50
@@ -72,7 +72,7 @@ Xloads STROBE 0 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
 .save v(xinputn.pgate)
 .save v(xinputn.gmid)
 .control
-tran 100p 1175n 0
+tran 100p 775n 0
 
 * phase edges: a normal amplify and hold phase, then the stretched ones
 let half = v(VDD)[0]/2
@@ -82,12 +82,12 @@ let t1n = -1
 let t1e = -1
 let ta = -1
 let th = -1
-meas tran t2n when v(PH2)=half rise=1 td=975n
-meas tran t2s when v(STROBE)=half rise=1 td=990n
-meas tran t1n when v(PH1)=half rise=1 td=1050n
-meas tran t1e when v(PH1E)=half fall=1 td=1060n
-meas tran ta when v(PH2)=half rise=1 td=1075n
-meas tran th when v(PH1)=half rise=1 td=1124n
+meas tran t2n when v(PH2)=half rise=1 td=575n
+meas tran t2s when v(STROBE)=half rise=1 td=590n
+meas tran t1n when v(PH1)=half rise=1 td=650n
+meas tran t1e when v(PH1E)=half fall=1 td=660n
+meas tran ta when v(PH2)=half rise=1 td=675n
+meas tran th when v(PH1)=half rise=1 td=724n
 if (t2n < 0) | (t2s < t2n) | (t1n < 0) | (t1e < t1n) | (ta < 0) | (th < ta)
   echo "error: clock phases not found"
   quit 1
@@ -99,16 +99,16 @@ let hold_length_ns = (t1e - t1n)*1e9
 let residue = v(OUTP)-v(OUTN)
 let afinal = 1
 let hfinal = 1
-meas tran afinal find residue at=1124n
-meas tran hfinal find residue at=1174n
+meas tran afinal find residue at=724n
+meas tran hfinal find residue at=774n
 
 * last exit from the 0.1 % band, 0.6 mV of the 0.6 V full scale
 let aerr = abs(residue - afinal)
 let herr = abs(residue - hfinal)
 let alast = -1
 let hlast = -1
-meas tran alast when aerr=0.6m cross=last from=$&ta to=1124n
-meas tran hlast when herr=0.6m cross=last from=$&th to=1174n
+meas tran alast when aerr=0.6m cross=last from=$&ta to=724n
+meas tran hlast when herr=0.6m cross=last from=$&th to=774n
 if (alast < ta) | (hlast < th)
   echo "error: residue never entered the settling band"
   quit 1

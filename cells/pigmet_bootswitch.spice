@@ -8,7 +8,12 @@ Xtbufn tracki trackb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 Xtbufp tracki trackb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lags trackb so the boost starts after the reset ends
 
 * charge the boost capacitor while off
-Xcbot bot trackb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the bottom plate in a few ns
+* Hold the bottom plate at ground until the boosted gate has turned the input
+* device on. Released earlier, the plate follows the top plate down while the
+* switch gate is charged, and the negative dip overstresses the devices on it.
+Xcbgn cbg TRACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, slow release
+Xcbgp cbg TRACK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast reset
+Xcbot bot cbg VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ holds the plate while the gate charges
 Xctop top gate VDD top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ well on the top plate, tops up in the off phase
 Xboost top bot sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, ten times the gate load
 
@@ -19,8 +24,14 @@ Xpon pgate tracki bot VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 Xpfol pgate gate bot VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pgate at the input once boosted
 Xpoff pgate tracki VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the pass device off
 
+* Load pgate and tracki with small capacitors. Without them, the rising tracki edge
+* kicks pgate above VDD through the gate overlaps and puts more than VDD on Xpass.
+Xcpg pgate VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF
+Xcti tracki VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 10 fF
+Xctb trackb VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 10 fF, same reason on trackb
+
 * discharge the gate
-Xgoff gmid trackb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 ns fall
+Xgoff gmid cbg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 ns fall
 * Keep the gate stack two high because the boosted gate reaches VDD plus the input.
 Xgprot gate VDD gmid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splits the drain stress
 
@@ -30,6 +41,7 @@ Xsw OUT gate IN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 * estimated wire load
 Cwgate gate VSS 3f
 Cwtop top VSS 2f
+Cwcbg cbg VSS 1f
 Cwout OUT VSS 4f
 
 .ends pigmet_bootswitch

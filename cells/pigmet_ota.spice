@@ -42,7 +42,7 @@ XMPBT PBY VBPC PBR VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=1 AD=1.74 AS=1.74 PD=12
 XRPB VDD PBR VSS sky130_fd_pr__res_high_po W=0.69 L=30 $ four times the top degeneration
 
 * tail under common-mode control
-XMPT TAIL CMCTRL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1 m=25 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 250 uA
+XMPT TAIL CMCTRL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1 m=24 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 235 uA
 
 * input pair
 XMP1 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 m=28 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ gm/Id near 13 at 120 uA
@@ -59,10 +59,10 @@ XMNK1 OUTN VBNC FN VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 m=4 AD=3.48 AS=3.48 PD
 XMNK2 OUTP VBNC FP VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 m=4 AD=3.48 AS=3.48 PD=24.58 PS=24.58 $ matches XMNK1
 
 * degenerated top sources and PMOS cascodes
-XRPS1 VDD PS1 VSS sky130_fd_pr__res_high_po W=0.69 L=7.5 $ 0.15 V at 40 uA
-XRPS2 VDD PS2 VSS sky130_fd_pr__res_high_po W=0.69 L=7.5 $ matches XRPS1
-XMPS1 SN VBPT PS1 VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 m=16 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 40 uA
-XMPS2 SP VBPT PS2 VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 m=16 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 40 uA
+XRPS1 VDD PS1 VSS sky130_fd_pr__res_high_po W=0.69 L=6.3 $ 0.15 V at 48 uA
+XRPS2 VDD PS2 VSS sky130_fd_pr__res_high_po W=0.69 L=6.3 $ matches XRPS1
+XMPS1 SN VBPT PS1 VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 m=19 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 48 uA
+XMPS2 SP VBPT PS2 VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 m=19 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 48 uA
 XMPK1 OUTN VBPC SN VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 m=4 AD=4.35 AS=4.35 PD=30.58 PS=30.58 $ wide for 0.15 V saturation at 1.1 V out
 XMPK2 OUTP VBPC SP VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 m=4 AD=4.35 AS=4.35 PD=30.58 PS=30.58 $ matches XMPK1
 
