@@ -251,7 +251,9 @@ else
   echo "cm_pm_deg = $&cm_pm_deg"
 end
 
-* input-referred noise and noise factor of the open loop at 10 MHz
+* Read the noise factor at 40 MHz, on the thermal floor. The folding sources'
+* flicker noise still adds about 0.1 at 10 MHz, and above about 60 MHz the fold-node
+* capacitance lets the cascodes' noise through. The loops cross unity at 75 to 140 MHz.
 alter @itap[acmag] = 0
 alter @itan[acmag] = 0
 alter @itxp[acmag] = 0
@@ -260,7 +262,7 @@ alter @ithp[acmag] = 0
 alter @ithn[acmag] = 0
 alter @itc[acmag] = 0
 alter @vgin[acmag] = 1
-noise v(goutp,goutn) vgin lin 1 10meg 10meg 1
+noise v(goutp,goutn) vgin lin 1 40meg 40meg 1
 let noise_in_nv = 1e9*inoise_spectrum
 let pair = 0
 let pair = "onoise.m.xgol.xamp.xmp1.msky130_fd_pr__pfet_01v8_lvt.id"^2 + "onoise.m.xgol.xamp.xmp2.msky130_fd_pr__pfet_01v8_lvt.id"^2
@@ -275,8 +277,8 @@ end
 * kT from a 1 kohm, 1 pF reference at the corner's temperature
 noise v(nkt) vgin dec 20 1k 100g
 
-* Integrated output noise of each loop above 1 MHz, where the folding sources'
-* flicker noise has fallen below a few percent of the thermal floor.
+* Integrate each loop's output noise above 1 MHz. The flicker noise left above
+* 1 MHz is a few percent of the integral, which the loops' 100 MHz bandwidth dominates.
 noise v(xoutp,xoutn) vtxp dec 20 1meg 10g
 noise v(houtp,houtn) vthp dec 20 1meg 10g
 noise v(aoutp,aoutn) vtap dec 20 1meg 10g
@@ -289,7 +291,10 @@ let namp = noise10.onoise_total^2
 
 * MDAC thermal noise referred to the input, phase by phase: the track phase's
 * kT/C on C1 and C2, the transfer loop, then each later cycle's hold (loop noise
-* and kT/C1 sampled on C1) and amplify, referred back by G^2 = 4 a cycle
+* and kT/C1 sampled on C1) and amplify, referred back by G^2 = 4 a cycle. These are
+* the three lines of the thermal budget (track 0.6e-8, transfer 2.1e-8 and later
+* cycles 2.5e-8 V^2 at 125 C for a noise factor of 1.5). Each loop's whole output
+* noise is counted, although only part of it stays on C2.
 let track_v2 = 2*kt/2e-12
 let transfer_v2 = nxfr
 let later_v2 = (nhld + 2*kt/1e-12 + namp)/3
