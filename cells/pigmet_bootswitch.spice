@@ -11,29 +11,30 @@ Xtbufp tracki trackb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * Hold the bottom plate at ground until the boosted gate has turned the input
 * device on. Released earlier, the plate follows the top plate down while the
 * switch gate is charged, and the negative dip overstresses the devices on it.
-Xcbgn cbg TRACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, slow release
-Xcbgp cbg TRACK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast reset
-Xcbot bot cbg VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ holds the plate while the gate charges
-Xctop top gate VDD top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ well on the top plate, tops up in the off phase
+Xcbgn cbg TRACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, slow release
+Xcbgp cbg TRACK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset, small to limit the kick from TRACK
+Xcbot bot cbg VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds the plate while pgate discharges into it
+Xctop top gate VDD top sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ well on the top plate, holds the plate at VDD until the gate rises
 Xboost top bot sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, ten times the gate load
 
 * boost the switch gate while on
-Xpass gate pgate top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ charges about 40 fF of gate
+Xpass gate pgate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow gate rise, so the sampled node follows the input
 Xinb bot gate IN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pulls the bottom plate up before it dips below ground
 Xpon pgate tracki bot VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts the boost
 Xpfol pgate gate bot VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pgate at the input once boosted
 Xpoff pgate tracki VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the pass device off
 
-* Load pgate and tracki with small capacitors. Without them, the rising tracki edge
-* kicks pgate above VDD through the gate overlaps and puts more than VDD on Xpass.
-Xcpg pgate VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF
-Xcti tracki VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 10 fF
-Xctb trackb VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 10 fF, same reason on trackb
+* Load pgate, cbg, tracki and trackb with small capacitors. Without them, the edges
+* kick these nodes past the rails through the gate overlaps.
+Xcpg pgate VSS sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 $ 30 fF
+Xccb cbg VSS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 100 fF, stiffens the weakly held cbg
+Xcti tracki VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
+Xctb trackb VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, same reason on trackb
 
 * discharge the gate
-Xgoff gmid cbg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 ns fall
+Xgoff gmid cbg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow fall, so gmid follows the gate down
 * Keep the gate stack two high because the boosted gate reaches VDD plus the input.
-Xgprot gate VDD gmid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splits the drain stress
+Xgprot gate VDD gmid VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt lifts gmid, which splits the drain stress at ss_cold
 
 * sampling switch
 Xsw OUT gate IN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 ohm at ss_cold with the boosted gate

@@ -51,8 +51,10 @@ Xdtrktn trk trkn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 Xdtrktp trk trkn VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switch gate driver
 Xdtrkcn trkb trk VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ complement for the PMOS halves
 Xdtrkcp trkb trk VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ complement for the PMOS halves
-Xdtrackn TRACK trkn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two bootswitch inputs
-Xdtrackp TRACK trkn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two bootswitch inputs
+* Slow the TRACK edges. A fast edge kicks the bootstrapped switches' inputs past the rails.
+Xdtrackn TRACK trkn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, with the load below
+Xdtrackp TRACK trkn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak, with the load below
+Xctrack TRACK VSS sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 60 fF
 
 * Delay the rise of phase 1 by about 2 ns. C1's bottom plate rests at VCM for
 * that time before it joins the output, which halves the charge that the OTA must
