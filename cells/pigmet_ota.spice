@@ -55,7 +55,7 @@ XMP2 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 m=28 AD=2.9 AS=2.9
 * degenerated folding sources
 XMNF1 FN VBNF NF1 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 m=18 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ 190 uA
 XMNF2 FP VBNF NF2 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 m=18 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ matches XMNF1
-XRNF1 NF1 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=8.7 $ 0.21 V, sets most of the source noise
+XRNF1 NF1 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=8.7 $ 0.22 V, sets most of the source noise
 XRNF2 NF2 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=8.7 $ matches XRNF1
 
 * NMOS cascodes
@@ -72,9 +72,10 @@ XMPK2 OUTP VBPC SP VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 m=8 AD=4.35 AS=4.3
 XRL1 OUTP RMID VSS sky130_fd_pr__res_high_po W=0.69 L=230 $ sets about 40 dB
 XRL2 RMID OUTN VSS sky130_fd_pr__res_high_po W=0.69 L=230 $ second half of the load
 
-* decouple the folding and cascode bias lines
-XMCNF VSS VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=4 m=12 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ 4 pF
-XMCNC VSS VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=4 m=6 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ 2 pF
+* Decouple the folding and cascode bias lines. A full step flies one fold node up,
+* and its kick through the gate overlaps would move the folding current for several phases.
+XMCNF VSS VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=4 m=12 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ 4 pF, about four times the folding gates
+XMCNC VSS VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=4 m=6 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ 2 pF, about five times the cascode gates
 
 * estimated wire load
 CwFN FN VSS 3f
