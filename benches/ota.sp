@@ -7,7 +7,7 @@ set num_threads=1
 
 * Each configuration has its own OTA, bias current and reference resistors, so one
 * pair of AC runs serves them all. Inductors of 1 GH only set the operating point
-* (outputs at VCM, summing nodes at VCMI, CMFB gate at the fold-source bias), which
+* (outputs at VCM, summing nodes at VCMI, feedback gate at the tail reference), which
 * the switched capacitors hold in operation. Above 1 kHz they are open.
 
 * supply, references and clock levels

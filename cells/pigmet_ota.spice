@@ -113,7 +113,7 @@ XT1P3 SBP PH1B CMCTRL VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 AD=0.122 AS=
 XT1N4 SBN PH1 CMCTRL VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.122 AS=0.122 PD=1.42 PS=1.42 $ minimum size
 XT1P4 SBN PH1B CMCTRL VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 AD=0.122 AS=0.122 PD=1.42 PS=1.42 $ minimum size
 
-* charge them to VCM minus the fold-source bias in phase 2
+* charge them to VCM less the tail reference in phase 2
 XT2N1 SAP PH2 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.122 AS=0.122 PD=1.42 PS=1.42 $ minimum size
 XT2P1 SAP PH2B VCM VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 AD=0.122 AS=0.122 PD=1.42 PS=1.42 $ minimum size
 XT2N2 SAN PH2 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.122 AS=0.122 PD=1.42 PS=1.42 $ minimum size
