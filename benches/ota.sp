@@ -7,7 +7,7 @@ set num_threads=1
 
 * Each configuration has its own OTA, bias current and reference resistors, so one
 * pair of AC runs serves them all. Inductors of 1 GH only set the operating point
-* (outputs at VCM, summing nodes at VCMI, CMFB gate at the fold-source bias), which
+* (outputs at VCM, summing nodes at VCMI, feedback gate at the tail reference), which
 * the switched capacitors hold in operation. Above 1 kHz they are open.
 
 * supply, references and clock levels
@@ -39,7 +39,7 @@ lampop aoutp vcm 1g
 lampon aoutn vcm 1g
 lampsp asp vcmi 1g
 lampsn asn vcmi 1g
-lampct xamp.cmctrl aib 1g
+lampct xamp.cmctrl xamp.vbref 1g
 
 * transfer: C1 and C2 in feedback, extra 0.5 pF and 0.1 pF load, phase 2 held
 xxfr vdd 0 xinp xinn xoutp xoutn xvcm xib xph1 xph2 pigmet_ota
@@ -63,7 +63,7 @@ lxfrop xoutp vcm 1g
 lxfron xoutn vcm 1g
 lxfrsp xsp vcmi 1g
 lxfrsn xsn vcmi 1g
-lxfrct xxfr.cmctrl xib 1g
+lxfrct xxfr.cmctrl xxfr.vbref 1g
 
 * hold: C2 in feedback, C1 loads the output, phase 1 held
 xhld vdd 0 hinp hinn houtp houtn hvcm hib hph1 hph2 pigmet_ota
@@ -89,11 +89,11 @@ lhldop houtp vcm 1g
 lhldon houtn vcm 1g
 lhldsp hsp vcmi 1g
 lhldsn hsn vcmi 1g
-lhldct xhld.cmctrl hib 1g
+lhldct xhld.cmctrl xhld.vbref 1g
 
 * common-mode loop in amplify, broken at the CMFB gate, refresh capacitors in the loop
-xcma vdd 0 csp csn coutp coutn cib cgate pigmet_ota_core
-xcmf vdd 0 coutp coutn cvcm cib csense cph1 cph2 pigmet_ota_cmfb
+xcma vdd 0 csp csn coutp coutn cib cgate cvbref pigmet_ota_core
+xcmf vdd 0 coutp coutn cvcm cvbref csense cph1 cph2 pigmet_ota_cmfb
 icm 0 cib 10u
 rcm1 cph1 vdd 50
 rcm2 cph2 0 50
@@ -114,7 +114,11 @@ lcmop coutp vcm 1g
 lcmon coutn vcm 1g
 lcmsp csp vcmi 1g
 lcmsn csn vcmi 1g
-lcmct cgate cib 1g
+lcmct cgate cvbref 1g
+
+* thermal-noise reference
+rkt nkt 0 1k
+ckt nkt 0 1p
 
 * open loop for gain and noise, amplify load, own supply for its power
 xgol gvdd 0 ginp ginn goutp goutn gvcm gib gph1 gph2 pigmet_ota
@@ -129,7 +133,7 @@ xgollp goutp 0 sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3
 xgolln goutn 0 sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3
 lgolop goutp vcm 1g
 lgolon goutn vcm 1g
-lgolct xgol.cmctrl gib 1g
+lgolct xgol.cmctrl xgol.vbref 1g
 
 .control
 op
@@ -247,7 +251,9 @@ else
   echo "cm_pm_deg = $&cm_pm_deg"
 end
 
-* input-referred noise of the open loop, thermal floor
+* Read the noise factor at 40 MHz, on the thermal floor. The folding sources'
+* flicker noise still adds about 0.1 at 10 MHz, and above about 60 MHz the fold-node
+* capacitance lets the cascodes' noise through. The loops cross unity at 75 to 140 MHz.
 alter @itap[acmag] = 0
 alter @itan[acmag] = 0
 alter @itxp[acmag] = 0
@@ -256,12 +262,50 @@ alter @ithp[acmag] = 0
 alter @ithn[acmag] = 0
 alter @itc[acmag] = 0
 alter @vgin[acmag] = 1
-noise v(goutp,goutn) vgin lin 1 10meg 10meg
+noise v(goutp,goutn) vgin lin 1 40meg 40meg 1
 let noise_in_nv = 1e9*inoise_spectrum
-if noise_in_nv > 0
+let pair = 0
+let pair = "onoise.m.xgol.xamp.xmp1.msky130_fd_pr__pfet_01v8_lvt.id"^2 + "onoise.m.xgol.xamp.xmp2.msky130_fd_pr__pfet_01v8_lvt.id"^2
+if (noise_in_nv > 0) & (pair > 0)
+  let noise_factor = onoise_spectrum^2/pair
   echo "noise_in_nv = $&noise_in_nv"
+  echo "noise_factor = $&noise_factor"
 else
   echo "error: noise run failed"
+end
+
+* kT from a 1 kohm, 1 pF reference at the corner's temperature
+noise v(nkt) vgin dec 20 1k 100g
+
+* Integrate each loop's output noise above 1 MHz. The flicker noise left above
+* 1 MHz is a few percent of the integral, which the loops' 100 MHz bandwidth dominates.
+noise v(xoutp,xoutn) vtxp dec 20 1meg 10g
+noise v(houtp,houtn) vthp dec 20 1meg 10g
+noise v(aoutp,aoutn) vtap dec 20 1meg 10g
+
+* Each swept noise run leaves its integrated plot current, numbered in run order.
+let kt = noise4.onoise_total^2*1e-12
+let nxfr = noise6.onoise_total^2
+let nhld = noise8.onoise_total^2
+let namp = noise10.onoise_total^2
+
+* MDAC thermal noise referred to the input, phase by phase: the track phase's
+* kT/C on C1 and C2, the transfer loop, then each later cycle's hold (loop noise
+* and kT/C1 sampled on C1) and amplify, referred back by G^2 = 4 a cycle. These are
+* the three lines of the thermal budget (track 0.6e-8, transfer 2.1e-8 and later
+* cycles 2.5e-8 V^2 at 125 C for a noise factor of 1.5). Each loop's whole output
+* noise is counted, although only part of it stays on C2.
+let track_v2 = 2*kt/2e-12
+let transfer_v2 = nxfr
+let later_v2 = (nhld + 2*kt/1e-12 + namp)/3
+let mdac_noise_v2 = track_v2 + transfer_v2 + later_v2
+if (kt > 0) & (nxfr > 0) & (nhld > 0) & (namp > 0)
+  echo "track_noise_v2 = $&track_v2"
+  echo "transfer_noise_v2 = $&transfer_v2"
+  echo "later_noise_v2 = $&later_v2"
+  echo "mdac_noise_v2 = $&mdac_noise_v2"
+else
+  echo "error: loop noise runs failed"
 end
 .endc
 .end

@@ -18,15 +18,39 @@ Each entry is a failure met while building the first cut of the converter, with 
 
 **PMOS threshold.** The kit's pfet_01v8 has |Vth| near 0.95 V in these models, which leaves no room for a tail source at 1.62 V. Every PMOS of the amplifier is pfet_01v8_lvt.
 
-**Low gain in the first cut.** The first cut gave 33 dB. The folding sources sat at the edge of triode and the cascodes were starved, so only about 70 % of the signal current reached the output. The fix was long-channel mirror units, folding sources fully under common-mode control, and cascode biases from a replica on a triode device.
+**Noise from the current sources.** The first cut's noise factor was 8.7 at tt, three quarters of it from the NMOS folding sources. In these models an NMOS current source makes about twice the thermal noise that its gm suggests, at any length, and the input pair's gm/Id stays near 14 whatever its width, so the noise factor is set by the current ratios and the voltage that each source spends on its own noise. Each folding source is a wide NMOS on a res_high_po degeneration of 0.22 V at tt (XRNF1, XRNF2), biased by a one-eighteenth copy under a cascode copy of matched density. Each top source is now one res_high_po unit with 0.3 V across it under the PMOS cascode (XRPS1, XRPS2). At the same headroom a resistor is quieter than a degenerated PMOS source, and the top sources' share fell from about 0.29 to 0.16. The replica (XRPB1 to XRPB5, XMPBK) runs 10 µA through five units in series, so each top source carries 50 µA. The input pair carries 140 µA a side at tt.
 
-**Mirror imbalance.** A 22 µA imbalance per side would have left about 36 mV of common-mode error. Mirror units are now 1 µm long, and the tail has 24 units.
+The ota bench reads the noise factor (total input noise density over the input pair's own thermal share) at 40 MHz, on the thermal floor. At 10 MHz the folding sources' flicker noise adds about 0.1, and above about 60 MHz the fold-node capacitance lets the cascodes' noise through. The bench also prints the MDAC's thermal noise referred to the input by a phase-by-phase count: the track phase's kT/C on C1 and C2, the transfer loop's integrated output noise, and for each later cycle the hold loop's output noise, kT/C1 and the amplify loop's output noise, divided by G² = 4 a cycle. These are the three lines of the architecture's thermal budget (track 0.6e-8, transfer 2.1e-8, later cycles 2.5e-8 V² at 125 °C for a noise factor of 1.5). At ff_hot the count gives 0.55e-8, 1.78e-8 and 2.48e-8 V². The count is conservative because it takes each loop's whole output noise, although only part of it stays on C2. The poly resistors make noise in .noise. All figures are estimates from .noise (schematic, runs `build/signoff/h3_ota_*`):
 
-**Gain limited by the cascodes.** The cascode output resistance, about 370 kΩ, sets the gain together with the load, which was raised to 330 kΩ for 40 dB. The gain falls 10 % at the edges of the 0.8 ± 0.3 V swing at 1.62 V, more than the 5 % that the architecture aims at.
+| Corner | Noise factor at 40 MHz | Input noise (nV/√Hz) | MDAC thermal noise (V²) |
+|---|---|---|---|
+| tt | 1.91 | 4.56 | 3.02e-8 |
+| ss_cold | 1.94 | 3.38 | 1.93e-8 |
+| ss_hot | 1.77 | 5.91 | 3.78e-8 |
+| ff_cold | 2.04 | 3.59 | 2.52e-8 |
+| ff_hot | 1.94 | 6.22 | 4.80e-8 |
 
-**Noise above the budget (open).** The folding NMOS sources give about 75 % of the thermal noise, and the amplifier's noise factor is about 7 against the 1.5 of the thermal budget. This is an estimate from .noise. Degenerating the folding sources is the likely fix, at some cost in headroom.
+The slew current a side is the top sources' 50 µA, against the 60 µA of the plan. With 60 µA a scratch run gave a noise factor of 2.01 at ff_hot and settling only 0.4 ns shorter at ss_hot, so the noise target was kept. At the crossed corners (ss at 1.98 V, ff at 1.62 V, and each process with the opposite resistor and capacitor corner, runs `build/signoff/x4_ota_*`) the noise factor is 1.74 to 1.96 at 125 °C and up to 2.18 at −40 °C.
 
-**The common-mode loop has no DC path.** The switched-capacitor feedback leaves the outputs, summing nodes and feedback gate without a DC level, so the AC bench sets them through large inductors, which are open above 1 kHz. The amplifier is split into a core and a CMFB subcircuit so that the common-mode loop can be broken at the feedback gate.
+**Slow creep after the amplify step.** With the first cut's bias lines, the residue came within about 1 mV of its final value inside the amplify phase and then crept, so the step took 25 to 31 ns at ss_cold, ff_cold and ff_hot. In the full step the input pair sends the whole tail current (235 µA then) into one fold node, more than its folding source sinks, so that node flew up by 0.2 to 0.7 V until the input device left saturation. Through the gate overlaps of the folding sources and cascodes this kicked VBNF by up to 50 mV and VBNC by up to 80 mV. The folding currents moved by about 20 % and the output common mode by up to 80 mV. The common-mode loop, with a 1 pF tail gate behind 60 fF sense capacitors, crossed unity at only 21 to 26 MHz and pulled it back with a time constant near 8 ns. Because the gain falls near the ends of the swing, the common-mode error reached the residue at about 0.04 mV per mV. VBNF and VBNC now carry 4 pF and 2 pF MOS capacitors (XMCNF, XMCNC), which turn the kicks into small, slow errors that the common-mode loop removes. The tail is a short device (L = 0.5 µm) under a cascode (XMPTC), and the sense capacitors are 100 fF, so the common-mode loop crosses unity at 55 to 92 MHz. A side's fold node still flies in a full step, and the cascoded tail then steers its excess current to the other side, so both outputs slew at the top sources' current and the common mode stays put.
+
+**Folding node headroom.** The fold node must stay low enough that the NMOS cascode is saturated at a 0.5 V output, and high enough for the degeneration drop and the folding source's saturation voltage. A triode device and a copy of the degeneration under the cascode bias replica (XMNBT, XRNB) set it at 0.28 V (ff_cold) to 0.39 V (ss_hot). The degeneration drop itself follows the resistor corner and temperature, from 0.19 V at ff_cold to 0.25 V at ss_hot. The top resistors leave the PMOS cascode 0.17 V at a 1.1 V output at ss_hot.
+
+**Gain over the swing (open).** At the ends of the 0.8 ± 0.3 V swing the cascodes near their saturation edge and their output resistance falls. A scratch deck of the amplifier core with an ideal common-mode loop (not a bench) gave, at a ±0.6 V differential output, a large-signal gain 0.976, 0.975, 0.888, 0.986 and 0.952 times the small-signal gain at tt, ss_cold, ss_hot, ff_cold and ff_hot. The incremental gain there is 0.90, 0.90, 0.58, 0.95 and 0.78 times. Both sides limit at ss_hot. Lowering the fold node or the top resistors' drop would cost noise. The ota bench does not yet measure the gain curve that the model needs.
+
+**Common-mode loop with no DC path.** An operating point left the feedback gate floating, and at ss_hot it started at 0.08 V, which turned the tail fully on. The loop then took more than 1 µs to recover. Two back-to-back minimum PMOS (XMPLK1 and XMPLK2) now leak the gate to VBREF, and every operating point starts it at the tail bias. In the ota bench the inductors to VBREF hold it instead.
+
+**Static common-mode offset.** The first cut held its output common mode 22.7 mV off at ff_cold, because the tail's diode reference had Vsd = Vsg, near 0.6 V, against up to 1.38 V on the tail, and channel-length modulation passed the difference one to one. The tail and its reference unit now both sit under cascodes (XMPTC, XMPTRC) whose gates hang 0.3 V below the reference gate on XRTB, so both bottom devices see the same Vsd of about 0.35 to 0.41 V. The folding and top sources have matched replicas, so only the ratio of the folding and top currents to the reference is left. startup.cm_error_mv is 0.40, 5.86, 1.99, 3.61 and 6.03 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot (schematic, runs `build/signoff/h3_startup_tt` and `build/signoff/h2_startup_*`).
+
+The ota bench's other figures, schematic, runs `build/signoff/h3_ota_*`:
+
+| Corner | Gain (dB) | Phase margin, amplify / transfer / hold (°) | Common-mode phase margin (°) | Common-mode unity gain (MHz) | Supply (mW) |
+|---|---|---|---|---|---|
+| tt | 39.91 | 79.4 / 70.9 / 78.6 | 73.9 | 72.7 | 0.784 |
+| ss_cold | 41.73 | 77.8 / 68.1 / 75.8 | 75.3 | 74.7 | 0.653 |
+| ss_hot | 39.39 | 79.4 / 71.0 / 78.4 | 72.5 | 54.8 | 0.695 |
+| ff_cold | 40.40 | 78.8 / 69.9 / 77.9 | 75.5 | 91.7 | 0.888 |
+| ff_hot | 37.46 | 80.3 / 72.6 / 79.7 | 75.9 | 62.6 | 0.967 |
 
 ## MDAC, clock generator and bootstrapped switch
 
@@ -36,9 +60,21 @@ Each entry is a failure met while building the first cut of the converter, with 
 
 **SAMPLE and XFER glitches.** The logic moves SAMPLE and XFER about 0.3 ns after the clock edge, but PH1 and PH2 fall 0.6 to 1.2 ns after it. TRACK fell before PH1E, which broke bottom-plate sampling, and a TRACK glitch drove SMP to 1.26 V. The MDAC now latches SAMPLE while PH2 is high and XFER while PH1 is high.
 
-**Bootstrapped switch bottom plate.** The boost capacitor's bottom plate dipped to −0.29 V at turn-on at ff_cold and put 2.27 V on a device. A wider pull-down cut the dip to −0.08 V. A 2.05 V transient remains on that device at ff_cold, about 4 % over 1.98 V.
+**Hold recovery.** In a hold phase C1's bottom plate moves from its DAC level, up to 0.6 V away, onto the output. With the bottom plate joined to the output at once, the recovery took 32.8 ns at tt. The plate now rests at VCM for the first 2 ns of the hold (a delayed copy of PH1 through Xrph1d and Xcph1d gates the C1-to-output switch, and the zero-level switch closes meanwhile), which halves the charge that the OTA must return.
 
-**Residue settling at ss_hot (open).** The worst step found, a held value of 0 with S = +1, settles in 26.8 ns at ss_hot against 25 ns. The OTA's speed and the loop's load set most of it.
+**Settle bench start.** The bench started with the clock high, before the MDAC had latched SAMPLE, so its first track came only at 100 ns, and an operating point left the outputs wherever the bias mismatch put them. The switched-capacitor common-mode feedback then needed several conversions to pull them back, and with one warm-up conversion the hold recovery at ff_hot read 28 ns instead of 14.4 ns. The bench now starts in phase 2, so the first track comes at 25 ns, and an initial condition puts the outputs at VCM. Two warm-up conversions then give settling times within 0.15 ns of five, and a run takes 28 to 37 CPU-s instead of 93 to 116.
+
+**Residue settling.** The settle bench tracks a full-scale input in two warm-up conversions, then holds zero and amplifies it with S = +1. This is the largest amplify step (0.6 V at the output) and leaves the residue at −0.59 V with C1 at the +0.6 V DAC level, the largest hold recovery. Both phases are stretched to 50 ns for their final values, and the error where a normal phase ends (the strobe for the amplify phase, PH1E falling for the hold) is printed too. Schematic, runs `build/signoff/h2_settle_*`:
+
+| Corner | Amplify (ns) | Hold recovery (ns) | Error at phase end, amplify / hold (mV) | time_ns |
+|---|---|---|---|---|
+| tt | 14.13 | 13.25 | 0.015 / −0.002 | 14.13 |
+| ss_cold | 15.10 | 15.60 | 0.035 / 0.149 | 15.60 |
+| ss_hot | 19.08 | 19.26 | 0.095 / 0.146 | 19.26 |
+| ff_cold | 11.83 | 9.68 | 0.049 / 0.028 | 11.83 |
+| ff_hot | 15.18 | 14.38 | 0.002 / −0.013 | 15.18 |
+
+**Bootstrapped switch overstress (open).** The settle bench's device list still named trackb as the gate of Xcbot and Xgoff after they moved to cbg, and it left out Xcbgn and Xcbgp, so cbg was never checked. A scratch deck of the switch showed cbg 0.14 to 0.2 V past the rails, because Xcbot's and Xgoff's gate overlaps kicked the weakly held node. The first track also started from an operating point with the sampling nodes near VDD, which put 2.19 V on Xsw at ff_cold. The bench now checks all sixteen devices of both switches after the first track. In the switch, 100 fF on cbg and 50 fF on trackb and tracki hold those nodes, Xcbot is 10 µm wide and Xctop 8 µm, Xgoff and Xpass are weaker so that gmid and the sampled node follow the gate, and Xgprot is lvt so that gmid sits higher at ss_cold. In the MDAC a weaker TRACK driver with 60 fF slows the TRACK edges. The largest gate-source, gate-drain or drain-source voltage of any switch device is now 9 to 12 mV over the supply (switch_margin_mv −11.8, −12.4, −11.0, −11.4 and −9.0 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, schematic, runs `build/signoff/h2_settle_*`). The last excess comes from several edges at once: pgate dips below ground and the top plate rises above VDD while the pass device turns on, and tracki and cbg overshoot at the TRACK edges. At the crossed corners (runs `build/signoff/x4_settle_*`) it is −7.9 to −18.4 mV. Junctions to the substrate and wells are not in this figure.
 
 ## Whole converter
 
