@@ -54,7 +54,7 @@ Xdtrkcp trkb trk VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 * Slow the TRACK edges. A fast edge kicks the bootstrapped switches' inputs past the rails.
 Xdtrackn TRACK trkn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, with the load below
 Xdtrackp TRACK trkn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak, with the load below
-Xctrack TRACK VSS sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 60 fF
+Xctrack TRACK VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ 150 fF, about a 2.4 ns edge at tt
 
 * Delay the rise of phase 1 by about 2 ns. C1's bottom plate rests at VCM for
 * that time before it joins the output, which halves the charge that the OTA must
