@@ -135,6 +135,21 @@ lgolop goutp vcm 1g
 lgolon goutn vcm 1g
 lgolct xgol.cmctrl xgol.vbref 1g
 
+* Open loop for the gain over the swing. A source at the load's midpoint holds the
+* output common mode at VCM, and one at the feedback gate sets it to the level that
+* the common-mode loop settles to, so the differential output can be swept at DC.
+xdc vdd 0 dinp dinn doutp doutn dvcm dib dph1 dph2 pigmet_ota
+idc 0 dib 10u
+rdc1 dph1 0 50
+rdc2 dph2 vdd 50
+rdccm dvcm vcm 50
+rdcin dinn vcmi 50
+vdin dinp dinn dc 0
+xdclp doutp 0 sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3
+xdcln doutn 0 sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3
+vdcmid xdc.xamp.rmid vcm dc 0
+vdcct xdc.cmctrl xdc.vbref dc 0
+
 .control
 op
 let supply_mw = -1000*v(gvdd)*i(vgsup)
@@ -306,6 +321,117 @@ if (kt > 0) & (nxfr > 0) & (nhld > 0) & (namp > 0)
   echo "mdac_noise_v2 = $&mdac_noise_v2"
 else
   echo "error: loop noise runs failed"
+end
+* Find the feedback gate's level at which the midpoint carries no current, by the
+* secant method from two trial levels.
+set va = 0
+alter vdcct dc = $va
+op
+let t = i(vdcmid)
+set ia = "$&t"
+set vb = 0.01
+alter vdcct dc = $vb
+op
+let t = i(vdcmid)
+set ib = "$&t"
+repeat 4
+  let t = $vb - $ib*($vb - $va)/($ib - $ia)
+  set vc = "$&t"
+  alter vdcct dc = $vc
+  op
+  let t = i(vdcmid)
+  set ic = "$&t"
+  set va = $vb
+  set ia = $ib
+  set vb = $vc
+  set ib = $ic
+end
+let t = abs($ib)
+if t > 1n
+  echo "error: the output common mode did not settle for the gain sweep"
+else
+
+* Solve for the inputs that put the differential output at zero and at 0.6 V
+* either way, by the secant method from two trial inputs. A DC sweep would do
+* the same, but it needs gmin stepping at each point and costs three times as much.
+  set xlist = ( )
+  set solved = 1
+  foreach target 0 0.6 -0.6
+    let t = $target/140
+    set xa = "$&t"
+    let t = $target/100 + 0.1m
+    set xb = "$&t"
+    alter vdin dc = $xa
+    op
+    let t = v(doutp) - v(doutn) - $target
+    set fa = "$&t"
+    alter vdin dc = $xb
+    op
+    let t = v(doutp) - v(doutn) - $target
+    set fb = "$&t"
+    repeat 6
+      let t = abs($fb)
+      if t < 1u
+        break
+      end
+      let t = $xb - $fb*($xb - $xa)/($fb - $fa)
+      set xc = "$&t"
+      alter vdin dc = $xc
+      op
+      let t = v(doutp) - v(doutn) - $target
+      set fc = "$&t"
+      set xa = $xb
+      set fa = $fb
+      set xb = $xc
+      set fb = $fc
+    end
+    let t = abs($fb)
+    if t > 1u
+      echo "error: no input puts the output at $target V"
+      set solved = 0
+    end
+    set xlist = ( $xlist $xb )
+  end
+
+* Take the small-signal gain at zero output and the incremental gain at either
+* end from 0.1 mV steps of the input.
+  set glist = ( )
+  foreach x $xlist
+    let t = $x - 0.1m
+    alter vdin dc = $&t
+    op
+    let t = v(doutp) - v(doutn)
+    set vlow = "$&t"
+    let t = $x + 0.1m
+    alter vdin dc = $&t
+    op
+    let t = (v(doutp) - v(doutn) - $vlow)/0.2m
+    set glist = ( $glist "$&t" )
+  end
+  let x0 = $xlist[1]
+  let xp = $xlist[2]
+  let xn = $xlist[3]
+  let gss = $glist[1]
+  let gpe = $glist[2]
+  let gne = $glist[3]
+  if ($solved > 0) & (gss > 0) & (xp > x0) & (xn < x0) & (gpe > 0) & (gne > 0)
+    let gain_pos = 0.6/(xp - x0)/gss
+    let gain_neg = 0.6/(x0 - xn)/gss
+    let gain_edge = gpe/gss
+    if gne < gpe
+      let gain_edge = gne/gss
+    end
+    let gain_droop_pct = 100*(1 - gain_pos)
+    if gain_neg < gain_pos
+      let gain_droop_pct = 100*(1 - gain_neg)
+    end
+    echo "gain_pos = $&gain_pos"
+    echo "gain_neg = $&gain_neg"
+    echo "gain_edge = $&gain_edge"
+    echo "gain_droop_pct = $&gain_droop_pct"
+  else
+    echo "error: gain over the swing not measured"
+  end
 end
 .endc
 .end
