@@ -322,30 +322,51 @@ if (kt > 0) & (nxfr > 0) & (nhld > 0) & (namp > 0)
 else
   echo "error: loop noise runs failed"
 end
-* Find the feedback gate's level at which the midpoint carries no current, by the
-* secant method from two trial levels.
-set va = 0
+* Find the feedback gate's level at which the midpoint carries no current, by
+* regula falsi from a 0.1 V bracket. The current is flat wherever the outputs
+* clip, which throws a plain secant step far off.
+set va = -0.05
 alter vdcct dc = $va
 op
 let t = i(vdcmid)
 set ia = "$&t"
-set vb = 0.01
+set vb = 0.05
 alter vdcct dc = $vb
 op
 let t = i(vdcmid)
 set ib = "$&t"
-repeat 4
-  let t = $vb - $ib*($vb - $va)/($ib - $ia)
+set side = 0
+repeat 12
+  let t = ($va*$ib - $vb*$ia)/($ib - $ia)
   set vc = "$&t"
   alter vdcct dc = $vc
   op
   let t = i(vdcmid)
   set ic = "$&t"
-  set va = $vb
-  set ia = $ib
-  set vb = $vc
-  set ib = $ic
+  let t = abs($ic)
+  if t < 1n
+    break
+  end
+  let t = $ic*$ib
+  if t > 0
+    set vb = $vc
+    set ib = $ic
+    if $side < 0
+      let t = $ia/2
+      set ia = "$&t"
+    end
+    set side = -1
+  else
+    set va = $vc
+    set ia = $ic
+    if $side > 0
+      let t = $ib/2
+      set ib = "$&t"
+    end
+    set side = 1
+  end
 end
+set ib = $ic
 let t = abs($ib)
 if t > 1n
   echo "error: the output common mode did not settle for the gain sweep"

@@ -15,7 +15,7 @@ XMPREF VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1 m=2 AD=1.45 AS=1.45 P
 * bias the degenerated folding sources
 XMPNF VBNF VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1 m=2 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 10 uA
 XMNFK VBNF VBNC NFK VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ cascode copy at the cascodes' 1 uA/um, matches the fold-node voltage
-XMNFR NFK VBNF NFR VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ one eighteenth of a folding source
+XMNFR NFK VBNF NFR VSS sky130_fd_pr__nfet_01v8 W=6 L=0.35 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ one eighteenth of a folding source
 XRNFR NFR VSS VSS sky130_fd_pr__res_high_po W=0.69 L=42.3 $ eighteen times the folding degeneration
 
 * tail reference for the common-mode feedback
@@ -30,14 +30,14 @@ XMPTRC VBREF VBTC TRX VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 AD=1.45 AS=1.45
 * The replica cascode sits on a triode device and a copy of the folding degeneration.
 XMPBN VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1 m=2 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 10 uA
 XMNBK VBNC VBNC NBY VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ cascode density at 10 uA
-XMNBT NBY VBNC NBR VSS sky130_fd_pr__nfet_01v8 W=3 L=1 AD=0.87 AS=0.87 PD=6.58 PS=6.58 $ triode, sets the folding source's drain margin
+XMNBT NBY VBNC NBR VSS sky130_fd_pr__nfet_01v8 W=4.5 L=1 AD=1.305 AS=1.305 PD=9.58 PS=9.58 $ triode, holds the folding source at its saturation edge
 XRNB NBR VSS VSS sky130_fd_pr__res_high_po W=0.69 L=42.3 $ eighteen times the folding degeneration
 
 * bias the PMOS cascodes
-* Each top source is one resistor unit under the PMOS cascode. The replica runs 10 uA
-* through five units in series, so the cascode holds 0.3 V across one unit and 50 uA flows.
-XMNBP VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 m=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ 10 uA
-XMPBK VBPC VBPC PBY VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58 $ cascode density at 10 uA
+* Each top source is one resistor unit under the PMOS cascode. The replica runs 8 uA
+* through five units in series, so the cascode holds 0.24 V across one unit and 40 uA flows.
+XMNBP VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=1 m=2 AD=0.464 AS=0.464 PD=3.78 PS=3.78 $ 8 uA
+XMPBK VBPC VBPC PBY VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58 $ cascode density at 8 uA
 XRPB1 VDD PB1 VSS sky130_fd_pr__res_high_po W=0.69 L=11.4 $ top resistor unit
 XRPB2 PB1 PB2 VSS sky130_fd_pr__res_high_po W=0.69 L=11.4 $ top resistor unit
 XRPB3 PB2 PB3 VSS sky130_fd_pr__res_high_po W=0.69 L=11.4 $ top resistor unit
@@ -45,16 +45,16 @@ XRPB4 PB3 PB4 VSS sky130_fd_pr__res_high_po W=0.69 L=11.4 $ top resistor unit
 XRPB5 PB4 PBY VSS sky130_fd_pr__res_high_po W=0.69 L=11.4 $ top resistor unit
 
 * tail under common-mode control
-XMPT TX CMCTRL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 m=27 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 270 uA, short for a fast common-mode loop
-XMPTC TAIL VBTC TX VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 m=27 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ same density as XMPTRC
+XMPT TX CMCTRL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 m=29 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ 290 uA, the folding less the top current, short for a fast common-mode loop
+XMPTC TAIL VBTC TX VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 m=29 AD=1.45 AS=1.45 PD=10.58 PS=10.58 $ same density as XMPTRC
 
 * input pair
-XMP1 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 m=28 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ gm/Id near 14 at 140 uA
+XMP1 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 m=28 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ gm/Id near 14 at 145 uA
 XMP2 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 m=28 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ matches XMP1
 
 * degenerated folding sources
-XMNF1 FN VBNF NF1 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 m=18 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ 190 uA
-XMNF2 FP VBNF NF2 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 m=18 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ matches XMNF1
+XMNF1 FN VBNF NF1 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.35 m=18 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ 185 uA, short for a low saturation voltage on little drain area
+XMNF2 FP VBNF NF2 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.35 m=18 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ matches XMNF1
 XRNF1 NF1 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=8.7 $ 0.22 V, sets most of the source noise
 XRNF2 NF2 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=8.7 $ matches XRNF1
 
@@ -63,9 +63,9 @@ XMNK1 OUTN VBNC FN VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 m=4 AD=3.48 AS=3.48 PD
 XMNK2 OUTP VBNC FP VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 m=4 AD=3.48 AS=3.48 PD=24.58 PS=24.58 $ matches XMNK1
 
 * top resistors and PMOS cascodes
-XRPS1 VDD SN VSS sky130_fd_pr__res_high_po W=0.69 L=11.4 $ 0.3 V at 50 uA, quieter than a degenerated source
+XRPS1 VDD SN VSS sky130_fd_pr__res_high_po W=0.69 L=11.4 $ 0.24 V at 40 uA, quieter than a degenerated source
 XRPS2 VDD SP VSS sky130_fd_pr__res_high_po W=0.69 L=11.4 $ matches XRPS1
-XMPK1 OUTN VBPC SN VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 m=8 AD=4.35 AS=4.35 PD=30.58 PS=30.58 $ 0.5 uA/um like XMPBK, saturated at 1.1 V out
+XMPK1 OUTN VBPC SN VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 m=8 AD=4.35 AS=4.35 PD=30.58 PS=30.58 $ 0.33 uA/um like XMPBK, saturated at 1.1 V out
 XMPK2 OUTP VBPC SP VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 m=8 AD=4.35 AS=4.35 PD=30.58 PS=30.58 $ matches XMPK1
 
 * differential load
