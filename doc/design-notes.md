@@ -18,39 +18,53 @@ Each entry is a failure met while building the first cut of the converter, with 
 
 **PMOS threshold.** The kit's pfet_01v8 has |Vth| near 0.95 V in these models, which leaves no room for a tail source at 1.62 V. Every PMOS of the amplifier is pfet_01v8_lvt.
 
-**Noise from the current sources.** The first cut's noise factor was 8.7 at tt, three quarters of it from the NMOS folding sources. In these models an NMOS current source makes about twice the thermal noise that its gm suggests, at any length, and the input pair's gm/Id stays near 14 whatever its width, so the noise factor is set by the current ratios and the voltage that each source spends on its own noise. Each folding source is a wide NMOS on a res_high_po degeneration of 0.22 V at tt (XRNF1, XRNF2), biased by a one-eighteenth copy under a cascode copy of matched density. Each top source is now one res_high_po unit with 0.3 V across it under the PMOS cascode (XRPS1, XRPS2). At the same headroom a resistor is quieter than a degenerated PMOS source, and the top sources' share fell from about 0.29 to 0.16. The replica (XRPB1 to XRPB5, XMPBK) runs 10 µA through five units in series, so each top source carries 50 µA. The input pair carries 140 µA a side at tt.
+**Noise from the current sources.** The first cut's noise factor was 8.7 at tt, three quarters of it from the NMOS folding sources. In these models an NMOS current source makes about twice the thermal noise that its gm suggests, at any length, and the input pair's gm/Id stays near 14 whatever its width, so the noise factor is set by the current ratios and the voltage that each source spends on its own noise. Each folding source is a wide NMOS on a res_high_po degeneration of 0.22 V at tt (XRNF1, XRNF2), biased by a one-eighteenth copy under a cascode copy of matched density. Each top source is one res_high_po unit under the PMOS cascode (XRPS1, XRPS2). At the same headroom a resistor is quieter than a degenerated PMOS source, and the top sources' share fell from about 0.29 to 0.16. The replica (XRPB1 to XRPB5, XMPBK) runs 8 µA through five units in series, so each top source carries 40 µA with 0.24 V across it at tt. The tail has 29 units of 10 µA, so the input pair carries 145 µA a side.
 
-The ota bench reads the noise factor (total input noise density over the input pair's own thermal share) at 40 MHz, on the thermal floor. At 10 MHz the folding sources' flicker noise adds about 0.1, and above about 60 MHz the fold-node capacitance lets the cascodes' noise through. The bench also prints the MDAC's thermal noise referred to the input by a phase-by-phase count: the track phase's kT/C on C1 and C2, the transfer loop's integrated output noise, and for each later cycle the hold loop's output noise, kT/C1 and the amplify loop's output noise, divided by G² = 4 a cycle. These are the three lines of the architecture's thermal budget (track 0.6e-8, transfer 2.1e-8, later cycles 2.5e-8 V² at 125 °C for a noise factor of 1.5). At ff_hot the count gives 0.55e-8, 1.78e-8 and 2.48e-8 V². The count is conservative because it takes each loop's whole output noise, although only part of it stays on C2. The poly resistors make noise in .noise. All figures are estimates from .noise (schematic, runs `build/signoff/h3_ota_*`):
+The ota bench reads the noise factor (total input noise density over the input pair's own thermal share) at 40 MHz, on the thermal floor. At 10 MHz the folding sources' flicker noise adds about 0.1, and above about 60 MHz the fold-node capacitance lets the cascodes' noise through. The bench also prints the MDAC's thermal noise referred to the input by a phase-by-phase count: the track phase's kT/C on C1 and C2, the transfer loop's integrated output noise, and for each later cycle the hold loop's output noise, kT/C1 and the amplify loop's output noise, divided by G² = 4 a cycle. These are the three lines of the architecture's thermal budget (track 0.6e-8, transfer 2.1e-8, later cycles 2.5e-8 V² at 125 °C for a noise factor of 1.5). At ff_hot the count gives 0.55e-8, 1.64e-8 and 2.35e-8 V². The count is conservative because it takes each loop's whole output noise, although only part of it stays on C2. The poly resistors make noise in .noise. All figures are estimates from .noise (schematic, runs `build/signoff/v3_ota_*`):
 
 | Corner | Noise factor at 40 MHz | Input noise (nV/√Hz) | MDAC thermal noise (V²) |
 |---|---|---|---|
-| tt | 1.91 | 4.56 | 3.02e-8 |
-| ss_cold | 1.94 | 3.38 | 1.93e-8 |
-| ss_hot | 1.77 | 5.91 | 3.78e-8 |
-| ff_cold | 2.04 | 3.59 | 2.52e-8 |
-| ff_hot | 1.94 | 6.22 | 4.80e-8 |
+| tt | 1.91 | 4.43 | 2.87e-8 |
+| ss_cold | 1.92 | 3.28 | 1.83e-8 |
+| ss_hot | 1.78 | 5.76 | 3.59e-8 |
+| ff_cold | 2.03 | 3.49 | 2.39e-8 |
+| ff_hot | 1.94 | 6.05 | 4.54e-8 |
 
-The slew current a side is the top sources' 50 µA, against the 60 µA of the plan. With 60 µA a scratch run gave a noise factor of 2.01 at ff_hot and settling only 0.4 ns shorter at ss_hot, so the noise target was kept. At the crossed corners (ss at 1.98 V, ff at 1.62 V, and each process with the opposite resistor and capacitor corner, runs `build/signoff/x4_ota_*`) the noise factor is 1.74 to 1.96 at 125 °C and up to 2.18 at −40 °C.
+At the crossed corners (ss at 1.98 V, ff at 1.62 V, and each process with the opposite resistor and capacitor corner, runs `build/signoff/v3_ota_*_vdd*` and `build/signoff/v3x_ota_*`) the noise factor is 1.75 to 1.98 at 125 °C and up to 2.17 at −40 °C.
 
-**Slow creep after the amplify step.** With the first cut's bias lines, the residue came within about 1 mV of its final value inside the amplify phase and then crept, so the step took 25 to 31 ns at ss_cold, ff_cold and ff_hot. In the full step the input pair sends the whole tail current (235 µA then) into one fold node, more than its folding source sinks, so that node flew up by 0.2 to 0.7 V until the input device left saturation. Through the gate overlaps of the folding sources and cascodes this kicked VBNF by up to 50 mV and VBNC by up to 80 mV. The folding currents moved by about 20 % and the output common mode by up to 80 mV. The common-mode loop, with a 1 pF tail gate behind 60 fF sense capacitors, crossed unity at only 21 to 26 MHz and pulled it back with a time constant near 8 ns. Because the gain falls near the ends of the swing, the common-mode error reached the residue at about 0.04 mV per mV. VBNF and VBNC now carry 4 pF and 2 pF MOS capacitors (XMCNF, XMCNC), which turn the kicks into small, slow errors that the common-mode loop removes. The tail is a short device (L = 0.5 µm) under a cascode (XMPTC), and the sense capacitors are 100 fF, so the common-mode loop crosses unity at 55 to 92 MHz. A side's fold node still flies in a full step, and the cascoded tail then steers its excess current to the other side, so both outputs slew at the top sources' current and the common mode stays put.
+**Slow creep after the amplify step.** With the first cut's bias lines, the residue came within about 1 mV of its final value inside the amplify phase and then crept, so the step took 25 to 31 ns at ss_cold, ff_cold and ff_hot. In the full step the input pair sends the whole tail current (235 µA then) into one fold node, more than its folding source sinks, so that node flew up by 0.2 to 0.7 V until the input device left saturation. Through the gate overlaps of the folding sources and cascodes this kicked VBNF by up to 50 mV and VBNC by up to 80 mV. The folding currents moved by about 20 % and the output common mode by up to 80 mV. The common-mode loop, with a 1 pF tail gate behind 60 fF sense capacitors, crossed unity at only 21 to 26 MHz and pulled it back with a time constant near 8 ns. Because the gain falls near the ends of the swing, the common-mode error reached the residue at about 0.04 mV per mV. VBNF and VBNC now carry 4 pF and 2 pF MOS capacitors (XMCNF, XMCNC), which turn the kicks into small, slow errors that the common-mode loop removes. The tail is a short device (L = 0.5 µm) under a cascode (XMPTC), and the sense capacitors are 100 fF, so the common-mode loop crosses unity at 54 to 91 MHz. A side's fold node still flies in a full step, and the cascoded tail then steers its excess current to the other side, so both outputs slew at the top sources' current and the common mode stays put.
 
-**Folding node headroom.** The fold node must stay low enough that the NMOS cascode is saturated at a 0.5 V output, and high enough for the degeneration drop and the folding source's saturation voltage. A triode device and a copy of the degeneration under the cascode bias replica (XMNBT, XRNB) set it at 0.28 V (ff_cold) to 0.39 V (ss_hot). The degeneration drop itself follows the resistor corner and temperature, from 0.19 V at ff_cold to 0.25 V at ss_hot. The top resistors leave the PMOS cascode 0.17 V at a 1.1 V output at ss_hot.
+**Folding node headroom.** The fold node must stay low enough that the NMOS cascode is saturated at a 0.5 V output, and high enough for the degeneration drop and the folding source's saturation voltage. A triode device and a copy of the degeneration under the cascode bias replica (XMNBT, XRNB) set it at 0.27 V (ff_cold) to 0.36 V (ss_hot), which holds the folding source at the edge of saturation. The folding sources are short (L = 0.35 µm) for a low saturation voltage on little drain area. The degeneration drop itself follows the resistor corner and temperature, from 0.19 V at ff_cold to 0.25 V at ss_hot. The top resistors leave the PMOS cascode 0.23 V at a 1.1 V output at ss_hot. These levels are from an operating-point probe of the amplifier alone (scratch deck, schematic).
 
-**Gain over the swing (open).** At the ends of the 0.8 ± 0.3 V swing the cascodes near their saturation edge and their output resistance falls. A scratch deck of the amplifier core with an ideal common-mode loop (not a bench) gave, at a ±0.6 V differential output, a large-signal gain 0.976, 0.975, 0.888, 0.986 and 0.952 times the small-signal gain at tt, ss_cold, ss_hot, ff_cold and ff_hot. The incremental gain there is 0.90, 0.90, 0.58, 0.95 and 0.78 times. Both sides limit at ss_hot. Lowering the fold node or the top resistors' drop would cost noise. The ota bench does not yet measure the gain curve that the model needs.
+**Gain over the swing (open at ss_hot).** At the ends of the 0.8 ± 0.3 V swing the cascodes near their saturation edge, and at 125 °C that edge lies at 0.10 to 0.13 V whatever their width, because they run near weak inversion. The ota bench measures the gain curve on an open-loop amplifier whose output common mode is held at VCM through the load's midpoint (RMID), with the feedback gate set to the level at which the midpoint carries no current. It solves for the inputs that put the differential output at 0 and ±0.6 V and prints the large-signal gain at ±0.6 V relative to the small-signal gain at zero (gain_pos, gain_neg), the smaller incremental ratio at either end (gain_edge), and gain_droop_pct, the larger relative drop of the two polarities. The calibration removes a linear gain error only, so this droop becomes distortion, and the architecture allows 5 %.
+
+Before this change the amplifier dropped 12.0 % at ss_hot, where the NMOS cascode had 0.11 V at a 0.5 V output and the PMOS cascode 0.18 V at 1.1 V, and 5.2 % at ff_hot. Wider or longer cascodes made it worse, because they raise the gain at mid-swing more than at the ends. Three changes give both cascodes room without new noise. The top sources carry 40 µA instead of 50 µA through the same resistors, so their drop falls by a fifth while their current noise (4kT/R) stays. The tail takes over those 20 µA (29 units instead of 27), so the input pair carries 145 µA a side, the supply current is unchanged and the noise factor moves by less than 0.02. The fold node sits 25 mV lower (XMNBT wider) over short folding sources. The cost is the slew current, which adds 0.4 to 3.1 ns to the settling times, and 1 to 2° of phase margin. Figures from the ota bench (schematic, runs `build/signoff/g4_ota_*` before and `build/signoff/v3_ota_*` after):
+
+| Corner | gain_droop_pct before | gain_droop_pct after | gain_pos / gain_neg after | gain_edge after |
+|---|---|---|---|---|
+| tt | 2.48 | 2.09 | 0.980 / 0.979 | 0.92 |
+| ss_cold | 2.47 | 1.84 | 0.983 / 0.982 | 0.93 |
+| ss_hot | 12.02 | 6.26 | 0.938 / 0.937 | 0.74 |
+| ff_cold | 1.42 | 1.37 | 0.987 / 0.986 | 0.95 |
+| ff_hot | 5.22 | 3.63 | 0.970 / 0.964 | 0.87 |
+
+At ss_hot the droop still misses 5 %. Top sources of 35 µA gave 5.58 % there with 22.1 ns of settling at ss_hot and 64.3° at ss_cold (runs `build/signoff/f3_*`). A scratch deck reached 5.1 % only by also lowering the degeneration and top drops by a fifth, at a noise factor of 2.11 at ff_hot and 36.8 dB of gain. The crossed corner ff at 1.98 V and 125 °C with resistors high is the worst at 10.3 % (17.5 % before this change, runs `build/signoff/v3x_ota_ff_highrc_hot` and `build/signoff/b0x_ota_ff_highrc_hot`). There the folding current is 213 µA against 186 µA at ss_hot, and the degeneration drops 0.29 V. The two mirrors that feed the folding replica (XMNPB from IBIAS, XMPNF from XMPREF) run at larger drain voltages than their diodes and add 6 and 9 % at that corner (operating-point probe, scratch deck). Drain-matched mirrors would take about 35 mV off the drop, but they also take current from the input pair at the fast corners, where the noise factor is closest to 2, and they were not tried.
 
 **Common-mode loop with no DC path.** An operating point left the feedback gate floating, and at ss_hot it started at 0.08 V, which turned the tail fully on. The loop then took more than 1 µs to recover. Two back-to-back minimum PMOS (XMPLK1 and XMPLK2) now leak the gate to VBREF, and every operating point starts it at the tail bias. In the ota bench the inductors to VBREF hold it instead.
 
-**Static common-mode offset.** The first cut held its output common mode 22.7 mV off at ff_cold, because the tail's diode reference had Vsd = Vsg, near 0.6 V, against up to 1.38 V on the tail, and channel-length modulation passed the difference one to one. The tail and its reference unit now both sit under cascodes (XMPTC, XMPTRC) whose gates hang 0.3 V below the reference gate on XRTB, so both bottom devices see the same Vsd of about 0.35 to 0.41 V. The folding and top sources have matched replicas, so only the ratio of the folding and top currents to the reference is left. startup.cm_error_mv is 0.40, 5.86, 1.99, 3.61 and 6.03 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot (schematic, runs `build/signoff/h3_startup_tt` and `build/signoff/h2_startup_*`).
+**Static common-mode offset.** The first cut held its output common mode 22.7 mV off at ff_cold, because the tail's diode reference had Vsd = Vsg, near 0.6 V, against up to 1.38 V on the tail, and channel-length modulation passed the difference one to one. The tail and its reference unit now both sit under cascodes (XMPTC, XMPTRC) whose gates hang 0.3 V below the reference gate on XRTB, so both bottom devices see the same Vsd of about 0.35 to 0.41 V. The folding and top sources have matched replicas, and the tail's 29 units match twice the folding less the top current, so only the ratio of those currents to the reference is left. startup.cm_error_mv is 1.21, 3.57, 1.39, 4.27 and 4.98 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, and 0.27 to 3.03 mV at the supply-crossed corners (schematic, runs `build/signoff/v1_startup_*`).
 
-The ota bench's other figures, schematic, runs `build/signoff/h3_ota_*`:
+The ota bench's other figures, schematic, runs `build/signoff/v3_ota_*`:
 
 | Corner | Gain (dB) | Phase margin, amplify / transfer / hold (°) | Common-mode phase margin (°) | Common-mode unity gain (MHz) | Supply (mW) |
 |---|---|---|---|---|---|
-| tt | 39.91 | 79.4 / 70.9 / 78.6 | 73.9 | 72.7 | 0.784 |
-| ss_cold | 41.73 | 77.8 / 68.1 / 75.8 | 75.3 | 74.7 | 0.653 |
-| ss_hot | 39.39 | 79.4 / 71.0 / 78.4 | 72.5 | 54.8 | 0.695 |
-| ff_cold | 40.40 | 78.8 / 69.9 / 77.9 | 75.5 | 91.7 | 0.888 |
-| ff_hot | 37.46 | 80.3 / 72.6 / 79.7 | 75.9 | 62.6 | 0.967 |
+| tt | 40.02 | 78.4 / 69.5 / 77.6 | 73.3 | 71.7 | 0.780 |
+| ss_cold | 41.93 | 76.4 / 66.1 / 74.2 | 74.4 | 74.0 | 0.644 |
+| ss_hot | 39.49 | 78.4 / 69.6 / 77.3 | 71.7 | 53.7 | 0.694 |
+| ff_cold | 40.54 | 77.9 / 68.7 / 77.1 | 75.2 | 90.7 | 0.882 |
+| ff_hot | 37.60 | 79.2 / 71.2 / 78.7 | 75.6 | 60.9 | 0.974 |
+
+The gain is 36.9 dB at ff with 1.62 V and 125 °C, below the 37 dB of the ota_gain row, as it was for the first cut (runs `build/signoff/v3_ota_ff_hot_vdd1.62` and `build/signoff/x4_ota_ff_hot_vdd1.62`). That corner is not one of the row's five. The lowest phase margin at a crossed corner is 63.5° at ss, −40 °C with resistors and capacitors low (65.4° for the first cut, runs `build/signoff/v3x_ota_ss_lowrc_cold` and `build/signoff/b0x_ota_ss_lowrc_cold`).
 
 ## MDAC, clock generator and bootstrapped switch
 
@@ -64,17 +78,52 @@ The ota bench's other figures, schematic, runs `build/signoff/h3_ota_*`:
 
 **Settle bench start.** The bench started with the clock high, before the MDAC had latched SAMPLE, so its first track came only at 100 ns, and an operating point left the outputs wherever the bias mismatch put them. The switched-capacitor common-mode feedback then needed several conversions to pull them back, and with one warm-up conversion the hold recovery at ff_hot read 28 ns instead of 14.4 ns. The bench now starts in phase 2, so the first track comes at 25 ns, and an initial condition puts the outputs at VCM. Two warm-up conversions then give settling times within 0.15 ns of five, and a run takes 28 to 37 CPU-s instead of 93 to 116.
 
-**Residue settling.** The settle bench tracks a full-scale input in two warm-up conversions, then holds zero and amplifies it with S = +1. This is the largest amplify step (0.6 V at the output) and leaves the residue at −0.59 V with C1 at the +0.6 V DAC level, the largest hold recovery. Both phases are stretched to 50 ns for their final values, and the error where a normal phase ends (the strobe for the amplify phase, PH1E falling for the hold) is printed too. Schematic, runs `build/signoff/h2_settle_*`:
+**Residue settling.** The settle bench tracks a full-scale input in two warm-up conversions, then holds zero and amplifies it with S = +1. This is the largest amplify step (0.6 V at the output) and leaves the residue at −0.59 V with C1 at the +0.6 V DAC level, the largest hold recovery. Both phases are stretched to 50 ns for their final values, and the error where a normal phase ends (the strobe for the amplify phase, PH1E falling for the hold) is printed too. The top sources' 40 µA slew current (see Gain over the swing) made the steps 0.4 to 3.1 ns longer than with 50 µA. Schematic, runs `build/signoff/v1_settle_*`:
 
 | Corner | Amplify (ns) | Hold recovery (ns) | Error at phase end, amplify / hold (mV) | time_ns |
 |---|---|---|---|---|
-| tt | 14.13 | 13.25 | 0.015 / −0.002 | 14.13 |
-| ss_cold | 15.10 | 15.60 | 0.035 / 0.149 | 15.60 |
-| ss_hot | 19.08 | 19.26 | 0.095 / 0.146 | 19.26 |
-| ff_cold | 11.83 | 9.68 | 0.049 / 0.028 | 11.83 |
-| ff_hot | 15.18 | 14.38 | 0.002 / −0.013 | 15.18 |
+| tt | 13.94 | 14.52 | 0.033 / −0.003 | 14.52 |
+| ss_cold | 18.67 | 16.16 | 0.121 / 0.188 | 18.67 |
+| ss_hot | 20.89 | 20.71 | 0.246 / 0.248 | 20.89 |
+| ff_cold | 14.05 | 11.69 | 0.078 / 0.031 | 14.05 |
+| ff_hot | 16.23 | 15.13 | 0.013 / 0.003 | 16.23 |
 
-**Bootstrapped switch overstress (open).** The settle bench's device list still named trackb as the gate of Xcbot and Xgoff after they moved to cbg, and it left out Xcbgn and Xcbgp, so cbg was never checked. A scratch deck of the switch showed cbg 0.14 to 0.2 V past the rails, because Xcbot's and Xgoff's gate overlaps kicked the weakly held node. The first track also started from an operating point with the sampling nodes near VDD, which put 2.19 V on Xsw at ff_cold. The bench now checks all sixteen devices of both switches after the first track. In the switch, 100 fF on cbg and 50 fF on trackb and tracki hold those nodes, Xcbot is 10 µm wide and Xctop 8 µm, Xgoff and Xpass are weaker so that gmid and the sampled node follow the gate, and Xgprot is lvt so that gmid sits higher at ss_cold. In the MDAC a weaker TRACK driver with 60 fF slows the TRACK edges. The largest gate-source, gate-drain or drain-source voltage of any switch device is now 9 to 12 mV over the supply (switch_margin_mv −11.8, −12.4, −11.0, −11.4 and −9.0 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, schematic, runs `build/signoff/h2_settle_*`). The last excess comes from several edges at once: pgate dips below ground and the top plate rises above VDD while the pass device turns on, and tracki and cbg overshoot at the TRACK edges. At the crossed corners (runs `build/signoff/x4_settle_*`) it is −7.9 to −18.4 mV. Junctions to the substrate and wells are not in this figure.
+At the crossed corners time_ns is 14.6 to 20.6 ns, the largest at ff with 1.98 V, 125 °C and resistors and capacitors high (runs `build/signoff/v1_settle_*_vdd*` and `build/signoff/v1x_settle_*`).
+
+**Bootstrapped switch overstress (partly open).** The settle bench checks the gate-source, gate-drain and drain-source voltage of all sixteen devices of both switches after the first track, with a full-scale input in the second track, and prints the largest as switch_stress_v and its distance below the supply as switch_margin_mv. Junctions to the substrate and wells are not in this figure. The first track is left out because it starts from an operating point with the sampling nodes near VDD, which no conversion reaches.
+
+The figure cannot be positive. While the switch is off, the pass device, the top-plate switch, the gate protection and every inverter in the switch hold exactly the supply across one pair of terminals, so the best value is 0 mV, and each edge pushes some node a few millivolts past a rail through the gate overlaps of the devices that hold it. By the same measure the clock generator's own outputs overshoot by 24 to 38 mV (PH1E +38 mV at tt, a copy of the settle deck that writes its waveforms, `build/dbg/fin2_tt`, schematic).
+
+The first cut put 2.21 V on devices at ff_cold. The second round checked cbg too, loaded cbg, trackb and tracki, weakened Xgoff and Xpass and slowed the TRACK edge, which left 8 to 18 mV over the supply. The remaining excess came from four kinds of edge, and each was treated at its cause:
+
+| Edge | Cause | Fix |
+|---|---|---|
+| tracki rising | kicks pgate above VDD through the overlaps of Xpon and Xpoff while the gate is still at ground | Xpon and Xpoff at 0.42 µm |
+| TRACK falling | the channel charge of the weak 1 µm long pull-down drives cbg below ground | Xcbgn at L = 0.5 µm, with 290 fF on cbg for the same slow release |
+| switch gate charging | the top plate drops and pulls the bottom plate below ground | Xcbot at 20 µm |
+| TRACK, trackb edges | kick trackb, tracki and cbg past the rails | 100 fF on trackb and tracki; 150 fF on TRACK in the MDAC, which slows its edge from about 1.1 to 2.4 ns at tt |
+
+Three other fixes were tried in a scratch deck of the switch and its TRACK driver and not kept. Tying the pgate capacitor to the bottom plate removed the top-plate overshoot, but at turn-off pgate then followed the bottom plate down and held the pass device on while the gate was discharged, which put 1.64 V on Xgprot at ss_cold. Smaller input inverters, a slower tracki or a heavier pgate delay Xpoff against the gate reset in the same way (up to 66 mV over the supply at ss_cold). With 140 fF on cbg the bottom plate was released before the gate was up, which put 62 mV more than the supply on Xpass at ss_cold. The release time at ss_cold is the narrowest margin left in the switch.
+
+switch_margin_mv before (runs `build/signoff/h2_settle_*` and `build/signoff/x4_settle_*`) and after (runs `build/signoff/v1_settle_*` and `build/signoff/v1x_settle_*`), schematic:
+
+| Corner | Before (mV) | After (mV) | Largest pair after |
+|---|---|---|---|
+| tt | −11.8 | −4.5 | Xpass gate-drain |
+| ss_cold | −12.4 | −5.8 | Xpass gate-drain |
+| ss_hot | −11.0 | −4.4 | Xpass gate-drain |
+| ff_cold | −11.4 | −5.5 | Xtbufn drain-source |
+| ff_hot | −9.0 | −3.9 | Xtbufn drain-source |
+| ss_cold at 1.98 V | −13.2 | −5.0 | Xpass gate-drain |
+| ss_hot at 1.98 V | −10.3 | −4.3 | Xpass gate-drain |
+| ff_cold at 1.62 V | −18.4 | −6.2 | Xtbufn drain-source |
+| ff_hot at 1.62 V | −7.9 | −4.0 | Xpass gate-drain |
+| ss_cold, R and C low | −16.2 | −7.4 | Xpass gate-drain |
+| ss_hot, R and C low | −11.5 | −5.8 | Xpass gate-drain |
+| ff_cold, R and C high | −12.4 | −4.5 | Xpass gate-drain |
+| ff_hot, R and C high | −8.6 | −2.9 | Xtbufn drain-source |
+
+The switch changes alone moved the final residue by at most 0.13 mV (ss_hot) and the settling times by less than 0.01 ns (runs `build/signoff/s1_settle_*` against `build/signoff/h2_settle_*`).
 
 ## Whole converter
 
