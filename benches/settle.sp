@@ -150,7 +150,8 @@ echo "residue_mv = $&residue_mv"
 
 * Take the largest device voltage in both bootstrapped switches after the first
 * track. The operating point leaves the sampling nodes at an arbitrary level, so the
-* first track's turn-on is not a case that operation can reach.
+* first track's turn-on is not a case that operation can reach. Every inverter in the
+* switch holds the whole supply across its off device, so the margin is at most zero.
 let late = time gt 50n
 let stress = 0
 let pair = vecmax(abs(v(TRACK))*late)
