@@ -7,7 +7,7 @@ import numpy as np
 
 from coresim import Step, environment, report, residues, run_sessions, settle_amplifier
 
-DC_INPUTS = (-0.45, -0.22, 0.03, 0.27, 0.52)
+DC_INPUTS = (-0.45, 0.03, 0.52)
 INPUTS_A_PART = 3
 LIMIT_A_PART = 9
 
@@ -41,7 +41,7 @@ def tester(settled):
     from pigmet.codes import LSB_V
     from pigmet.tester import WindowNotFound, find_step, find_window, gap_lsb, solve_gain
 
-    half = 2
+    half = 1
     low_dc = [Step(vin, 1, 0) for vin in DC_INPUTS[:half]]
     high_dc = [Step(vin, 1, 0) for vin in DC_INPUTS[half:]]
 

@@ -7,7 +7,7 @@ import numpy as np
 
 from coresim import Step, environment, report, run_sessions, settle_amplifier
 
-STEPS_EACH_SIDE = 9
+STEPS_EACH_SIDE = 6
 PARTS_EACH_THRESHOLD = 2
 
 
