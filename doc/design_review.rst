@@ -123,3 +123,141 @@ is not met yet is on the pending list with its figure.
      - pm_deg is the lowest margin over amplify, transfer and hold, and the OTA is sized for all
        three.
      - ota_phase_margin
+
+Review of the first landing
+---------------------------
+
+The first landing of the transistor-level converter was reviewed against the specification with
+its measured cases (CI's signoff run and block runs at the corners). The findings D1 to D18 and
+their fixes are below. Each fix was made in this project. The last column names the row, test or
+run that covers it, and a row that is still missed keeps its pending line with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 34 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The NAND ready detector fires when both comparator outputs dip together, so at ff_hot every
+       decision below 1 mV took the same 296 ps and no window could open.
+     - high
+     - An XNOR ready detector in every slice and in the replica, whose skewed first stage trips
+       below the outputs' common-mode dip.
+     - window_vp at every corner; decision time against input at tt, ss_cold and ff_hot in the
+       design notes (Decision time)
+   * - D2
+     - A replica slowed by gate load does not track the comparators over corners (Vp 2.3 mV at tt,
+       7.8 mV at ss_cold, closed at ff_hot).
+     - high
+     - The replica is an exact copy of a slice front end, two unit copies joined node for node,
+       on the slices' strobe net and behind the same kind of input network.
+     - window_vp at every corner
+   * - D3
+     - With the replica tracking, its offset enters Vp one to one, and a replica twice a slice's
+       width has σ(Vp) near 9 mV.
+     - high
+     - Vr is trimmed per die at 27 °C and 1.62 V from test-mode flag counts, inside the window
+       bench's own run of each mismatch sample.
+     - window_mismatch and its stretch row, 20 samples at ss_cold and ss_hot
+   * - D4
+     - The window fit returned its starting guess when it failed, and 3 decisions a level gave a
+       Vp anywhere from 2.2 to 3.7 mV for a true 3 mV.
+     - high
+     - A fit that does not converge, has no finite covariance or an uncertainty above a tenth of
+       Vp fails, and the bench gives each level enough decisions for that at 1.5 mV.
+     - tests/test_window.py; window rows
+   * - D5
+     - A flag file cut to 80 % still gave a Vp, and a partial last conversion or a repeated
+       RAW_FIRST were accepted.
+     - medium
+     - Expected counts are checked, and short or garbled input fails.
+     - tests/test_codes.py (partial conversion, repeated first, garbled levels),
+       tests/test_coresim.py (short residue file), tests/test_window.py (short flag file)
+   * - D6
+     - Swapped f1 and f2, a wrong pick of the worst point and a solve that claims both thresholds
+       survived the tests, and a wrong sign of β changed only one unit test.
+     - medium
+     - Tests with flags at known cycles, unequal values in both orders, and β against a known
+       answer.
+     - tests/test_codes.py, tests/test_tester.py, tests/test_window.py; a mutation run (see the
+       design notes, Tests against planted mistakes)
+   * - D7
+     - The hold recovery, C1's bottom plate moving from the DAC level onto the output, was not
+       benched and took 30.5 ns at ss_hot.
+     - high
+     - The settle bench times the amplify step and the hold recovery in one transient and prints
+       the larger, with the error at each phase's end. The OTA's top sources and tail were
+       reworked for speed.
+     - residue_settling at every corner
+   * - D8
+     - The bootstrapped switch put 2.21 V across its buffer devices at ff_cold.
+     - medium
+     - Slower TRACK edge, narrow pgate devices, a stronger bottom-plate hold and heavier internal
+       nodes. The settle bench prints the largest device voltage after the first track.
+     - settle.switch_stress_v and settle.switch_margin_mv at every corner (pending while the
+       margin is below zero)
+   * - D9
+     - cm_startup at ff_hot was a static offset of the common-mode loop (22.8 mV).
+     - medium
+     - The common-mode reference's drain voltage matches the folding sources', and the tail is
+       cascoded with a matched reference.
+     - cm_startup at every corner
+   * - D10
+     - The OTA's noise factor was 7 to 9, mostly from the folding sources.
+     - high
+     - Degenerated, shorter folding sources of lower gm with resistor top sources. The ota bench
+       prints the noise factor at 40 MHz and the MDAC's noise from .noise at tt and 125 °C.
+     - ota.noise_factor, ota.mdac_noise_v2 in the ota bench's log; calibrated_sndr once the
+       model exists
+   * - D11
+     - CI would take about 300 CPU-minutes and would not land on a 2-core machine.
+     - high
+     - Settled initial conditions with a two-period reset, adaptive sessions cut after cycle 1,
+       fewer sweep and DC points, the sweep split in four parts, and the CPU total printed by
+       .ci/run.
+     - .ci/run's printed CPU total, recorded in the README
+   * - D12
+     - The tester searched ±2 mV about the nominal thresholds, and the window bench's 1 kΩ and 1 pF
+       source read the window narrower than the converter.
+     - high
+     - The tester searches each first-cycle window from the raw flags over ±42 mV, coarse to
+       fine. The window bench drives the residue from the amplifier's own output.
+     - function_corners and code_step at every corner; tests/test_tester.py (moved windows)
+   * - D13
+     - Two pending reasons were not true to the last run.
+     - low
+     - Every pending reason is taken from the last run.
+     - signoff/pending
+   * - D14
+     - A replica offset σ of 1.5 mV at Vp = 2.5 mV closes a window in about 5 % of samples.
+     - high
+     - Vp about 3.5 mV at the trim, and the per-die Vr trim removes the replica's offset.
+     - window_mismatch
+   * - D15
+     - A replica many times a slice's width kicks VRP, VRN and VCM, which is also the MDAC's zero
+       level.
+     - high
+     - The replica is two unit copies (M = 2), each replica input carries M times a slice's
+       decoupling, and its reference pair has a common-mode node of its own.
+     - window_vp, window_mismatch, function_corners
+   * - D16
+     - A noise factor of 3 still gives 7.5e-8 V² at 125 °C against 6e-8 allowed.
+     - high
+     - Noise factor of 2 or less at 125 °C.
+     - ota.noise_factor and ota.mdac_noise_v2 in the ota bench's log; calibrated_sndr once the
+       model exists
+   * - D17
+     - Hold recovery at ss_hot needs gm ≥ 0.94 mS.
+     - high
+     - Wider input pair and top sources at 40 µA with a 29-unit tail.
+     - residue_settling at ss_hot
+   * - D18
+     - Removing resets alone leaves CI over budget.
+     - medium
+     - Each whole-converter bench prints its conversions and stops before its limit, and the
+       README keeps a table of conversions per bench, at most 180 a run.
+     - the benches' printed conversion counts
