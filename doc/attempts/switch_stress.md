@@ -2,7 +2,7 @@
 
 The row switch_stress asks that no device of the bootstrapped sampling switch sees more than the corner's supply across any pair of its terminals, with a full-scale input. The settle bench prints the supply less the largest such voltage after the first track as switch_margin_mv. All figures are from the schematic.
 
-While the switch is off, the pass device, the top-plate switch, the gate protection and each inverter of the switch hold exactly the supply across one pair of terminals, so the best possible figure is 0 mV. Every edge then couples some node a few millivolts past a rail through the overlap capacitance of the devices that hold it. The clock generator's own outputs overshoot their rails by 24 to 38 mV by the same measure (copy of the settle deck that writes its waveforms, `build/dbg/fin2_tt`), so a figure of exactly zero would need every edge in the macro slowed past the timing budget.
+While the switch is off, the pass device, the top-plate switch, the gate protection and each inverter of the switch hold exactly the supply across one pair of terminals, so the best possible figure is 0 mV. Every edge then couples some node a few millivolts past a rail through the overlap capacitance of the devices that hold it. The clock generator's own outputs overshoot their rails by 24 to 38 mV by the same measure (copy of the settle deck that writes its waveforms, `build/dbg/fin2_tt`).
 
 | Attempt | Change | Worst figure | Runs |
 |---|---|---|---|
