@@ -21,53 +21,75 @@ XRSA OUTA CLK VDD VDD sky130_fd_pr__pfet_01v8 w={0.6*scale} l=0.15 ad={0.174*sca
 XRSB OUTB CLK VDD VDD sky130_fd_pr__pfet_01v8 w={0.6*scale} l=0.15 ad={0.174*scale} as={0.174*scale} pd={2*(0.6*scale+0.29)} ps={2*(0.6*scale+0.29)}
 XRSX X CLK VDD VDD sky130_fd_pr__pfet_01v8 w={0.6*scale} l=0.15 ad={0.174*scale} as={0.174*scale} pd={2*(0.6*scale+0.29)} ps={2*(0.6*scale+0.29)}
 XRSY Y CLK VDD VDD sky130_fd_pr__pfet_01v8 w={0.6*scale} l=0.15 ad={0.174*scale} as={0.174*scale} pd={2*(0.6*scale+0.29)} ps={2*(0.6*scale+0.29)}
-* estimated wire load
-CwX X VSS {1f*scale}
-CwY Y VSS {1f*scale}
-CwA OUTA VSS {1.5f*scale}
-CwB OUTB VSS {1.5f*scale}
 .ends pigmet_subadc_strongarm
+
+* Ready detector: Y rises once A or B has fallen
+* The input inverters trip low, below the outputs' metastable common mode, so a dip of both
+* outputs together never reads as a decision.
+.subckt pigmet_subadc_xnor VDD VSS A B Y scale=1
+* skewed input inverters, strong NMOS and long weak PMOS
+XNA AI A VSS VSS sky130_fd_pr__nfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*(1*scale+0.29)} ps={2*(1*scale+0.29)}
+XPA AI A VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.6 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
+XNB BI B VSS VSS sky130_fd_pr__nfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*(1*scale+0.29)} ps={2*(1*scale+0.29)}
+XPB BI B VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.6 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
+* NAND2 of the inverted inputs, series pull-down at twice the width
+XNN1 NB AI NS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
+XNN2 NS BI VSS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
+XPN1 NB AI VDD VDD sky130_fd_pr__pfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
+XPN2 NB BI VDD VDD sky130_fd_pr__pfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
+* OAI21, XN = not((AI or BI) and NB)
+XNO1 XN AI OS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
+XNO2 XN BI OS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
+XNO3 OS NB VSS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
+XPO1 XN AI OP VDD sky130_fd_pr__pfet_01v8 w={1.26*scale} l=0.15 ad={0.3654*scale} as={0.3654*scale} pd={2*(1.26*scale+0.29)} ps={2*(1.26*scale+0.29)}
+XPO2 OP BI VDD VDD sky130_fd_pr__pfet_01v8 w={1.26*scale} l=0.15 ad={0.3654*scale} as={0.3654*scale} pd={2*(1.26*scale+0.29)} ps={2*(1.26*scale+0.29)}
+XPO3 XN NB VDD VDD sky130_fd_pr__pfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
+* output inverter, rests low; kit inv_1 sizes for the arbiter input
+XNY Y XN VSS VSS sky130_fd_pr__nfet_01v8 w={0.65*scale} l=0.15 ad={0.1885*scale} as={0.1885*scale} pd={2*(0.65*scale+0.29)} ps={2*(0.65*scale+0.29)}
+XPY Y XN VDD VDD sky130_fd_pr__pfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*(1*scale+0.29)} ps={2*(1*scale+0.29)}
+.ends pigmet_subadc_xnor
 
 * Two-input NAND
 .subckt pigmet_subadc_nand VDD VSS A B Y scale=1
 * series pull-down at twice the inverter width
-XNA Y A MID VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.244*scale} as={0.244*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
-XNB MID B VSS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.244*scale} as={0.244*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={0.84*scale} l=0.15 ad={0.244*scale} as={0.244*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={0.84*scale} l=0.15 ad={0.244*scale} as={0.244*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
+XNA Y A MID VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
+XNB MID B VSS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
 .ends pigmet_subadc_nand
 
 * Two-input NOR
 .subckt pigmet_subadc_nor VDD VSS A B Y
 * latch gate, speed uncritical
-XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPA MID A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XPB Y B MID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPA MID A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB Y B MID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends pigmet_subadc_nor
 
 * Inverter
 .subckt pigmet_subadc_inv VDD VSS A Y
 * kit inv_1 sizes, enough for the bridge load
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pigmet_subadc_inv
 
-* Quantizer slice: decision, ready detector, arbiter and hold latches
-.subckt pigmet_subadc_slice VDD VSS RESP RESN REFP REFM STROBE RDYREF D F
-XCMP VDD VSS RESP RESN REFP REFM STROBE OUTA OUTB pigmet_subadc_strongarm scale=1
-
-* ready detector
-* Both StrongARM outputs rest high, so a NAND does the work of the XNOR. The second NAND has
-* its inputs swapped and only balances the load of the stacked inputs.
-XRDY VDD VSS OUTA OUTB RDY pigmet_subadc_nand scale=1
-XRDYD VDD VSS OUTB OUTA RDYD pigmet_subadc_nand scale=1
+* Front end: comparator, ready detector and the decision buffers
+* The replica is built from the same cell, so its outputs carry the same load.
+.subckt pigmet_subadc_front VDD VSS SIGP SIGM REFP REFM STROBE OUTA OUTB RDY SETD CLRD
+XCMP VDD VSS SIGP SIGM REFP REFM STROBE OUTA OUTB pigmet_subadc_strongarm scale=1 pair=1
+XRDY VDD VSS OUTA OUTB RDY pigmet_subadc_xnor scale=1
 
 * buffer the outputs
 * The latches must not load the comparator directly: their gate capacitance depends on the
 * last decision and gave about 10 mV of hysteresis.
 XIA VDD VSS OUTA SETD pigmet_subadc_inv
 XIB VDD VSS OUTB CLRD pigmet_subadc_inv
+.ends pigmet_subadc_front
+
+* Quantizer slice: front end, arbiter and hold latches
+.subckt pigmet_subadc_slice VDD VSS RESP RESN REFP REFM STROBE RDYREF D F
+XFE VDD VSS RESP RESN REFP REFM STROBE OUTA OUTB RDY SETD CLRD pigmet_subadc_front
 
 * hold decision
 * Set and clear are active only while STROBE is high, so the latch closes at STROBE fall.
@@ -91,22 +113,17 @@ XIGR VDD VSS GRANTREF STROBEB LATE pigmet_subadc_nor
 XFS VDD VSS FIRST FQB FQ pigmet_subadc_nor
 XFR VDD VSS LATE FQ FQB pigmet_subadc_nor
 XFO VDD VSS FQB F pigmet_subadc_inv
-
-* estimated wire load
-CwRDY RDY VSS 2f
-CwG GRANT VSS 1f
-CwGR GRANTREF VSS 1f
 .ends pigmet_subadc_slice
 
-* threshold ladder, about 7.6 kohm a segment, 10 uA from the references
-XL1 VREFN T1 VSS sky130_fd_pr__res_high_po w=1 l=22
-XL2 T1 T2 VSS sky130_fd_pr__res_high_po w=1 l=22
-XL3 T2 TAP3 VSS sky130_fd_pr__res_high_po w=1 l=22
-XL4 TAP3 T4 VSS sky130_fd_pr__res_high_po w=1 l=22
-XL5 T4 TAP5 VSS sky130_fd_pr__res_high_po w=1 l=22
-XL6 TAP5 T6 VSS sky130_fd_pr__res_high_po w=1 l=22
-XL7 T6 T7 VSS sky130_fd_pr__res_high_po w=1 l=22
-XL8 T7 VREFP VSS sky130_fd_pr__res_high_po w=1 l=22
+* threshold ladder, 1.6 kohm a segment against kickback on the taps
+XL1 VREFN T1 VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XL2 T1 T2 VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XL3 T2 TAP3 VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XL4 TAP3 T4 VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XL5 T4 TAP5 VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XL6 TAP5 T6 VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XL7 T6 T7 VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XL8 T7 VREFP VSS sky130_fd_pr__res_high_po w=2.85 l=13
 
 * tap decoupling near the residue load, so the kickback of both pairs cancels
 XC3 TAP3 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -116,12 +133,41 @@ XC5 TAP5 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XS1 VDD VSS RESP RESN TAP3 TAP5 STROBE RDYREF D1 F1 pigmet_subadc_slice
 XS2 VDD VSS RESP RESN TAP5 TAP3 STROBE RDYREF D2 F2 pigmet_subadc_slice
 
-* replica delay block
-XREP VDD VSS VRP VRN VCM VCM STROBE REPA REPB pigmet_subadc_strongarm scale=1 pair=2.5
-XREPRDY VDD VSS REPA REPB RDYREF pigmet_subadc_nand scale=23 $ sets the replica delay, Vp near 3 mV at tt in the converter; 2 steps either way move Vp by a factor of 2 or more
+* replica reference pair, a ladder of its own
+* Its common mode stays off VCM, which is the MDAC's zero level, to keep the kickback there.
+XM1 VREFN M1 VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XM2 M1 M2 VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XM3 M2 REPREFM VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XM4 REPREFM M4 VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XM5 M4 REPREFP VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XM6 REPREFP M6 VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XM7 M6 M7 VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XM8 M7 VREFP VSS sky130_fd_pr__res_high_po w=2.85 l=13
 
-* estimated wire load
-CwT3 TAP3 VSS 5f
-CwT5 TAP5 VSS 5f
-CwRR RDYREF VSS 4f
+* replica signal pair, a quarter of the way from VRP and VRN to the references
+* The pair then sits 75 mV either side of its common mode like a slice at its threshold,
+* with three quarters of VRP - VRN on top.
+XP1 VRP REPSIGP VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XP2 REPSIGP P2 VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XP3 P2 P3 VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XP4 P3 VREFP VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XN1 VRN REPSIGM VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XN2 REPSIGM N2 VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XN3 N2 N3 VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XN4 N3 VREFN VSS sky130_fd_pr__res_high_po w=2.85 l=13
+
+* replica decoupling, twice a tap's for two front ends
+XCRP1 REPSIGP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCRP2 REPSIGP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCRN1 REPSIGM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCRN2 REPSIGM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCFP1 REPREFP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCFP2 REPREFP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCFM1 REPREFM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCFM2 REPREFM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* replica, two unit front ends joined node for node
+* Separate instances draw their mismatch separately; m=2 would share one draw.
+XRA VDD VSS REPSIGP REPSIGM REPREFP REPREFM STROBE REPA REPB RDYREF REPSET REPCLR pigmet_subadc_front
+XRB VDD VSS REPSIGP REPSIGM REPREFP REPREFM STROBE REPA REPB RDYREF REPSET REPCLR pigmet_subadc_front
 .ends pigmet_subadc
