@@ -28,10 +28,10 @@ XRSY Y CLK VDD VDD sky130_fd_pr__pfet_01v8 w={0.6*scale} l=0.15 ad={0.174*scale}
 * outputs together never reads as a decision.
 .subckt pigmet_subadc_xnor VDD VSS A B Y scale=1
 * skewed input inverters, strong NMOS and long weak PMOS
-XNA AI A VSS VSS sky130_fd_pr__nfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*(1*scale+0.29)} ps={2*(1*scale+0.29)}
-XPA AI A VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.6 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
-XNB BI B VSS VSS sky130_fd_pr__nfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*(1*scale+0.29)} ps={2*(1*scale+0.29)}
-XPB BI B VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.6 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
+XNA AI A VSS VSS sky130_fd_pr__nfet_01v8 w={1.5*scale} l=0.15 ad={0.435*scale} as={0.435*scale} pd={2*(1.5*scale+0.29)} ps={2*(1.5*scale+0.29)}
+XPA AI A VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=1 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
+XNB BI B VSS VSS sky130_fd_pr__nfet_01v8 w={1.5*scale} l=0.15 ad={0.435*scale} as={0.435*scale} pd={2*(1.5*scale+0.29)} ps={2*(1.5*scale+0.29)}
+XPB BI B VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=1 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
 * NAND2 of the inverted inputs, series pull-down at twice the width
 XNN1 NB AI NS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
 XNN2 NS BI VSS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}

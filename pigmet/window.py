@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import curve_fit
+from scipy.optimize import least_squares, minimize
 from scipy.special import erf
 
 
@@ -16,6 +16,7 @@ class Window:
     sigma: float
     levels: int
     samples: int
+    vp_error: float = 0.0
 
     @property
     def centre(self):
@@ -43,13 +44,15 @@ def _as_vector(values, name):
     return array
 
 
-def fit_window(level, flag, expected=None, tolerance=0.05):
+def fit_window(level, flag, expected=None, tolerance=0.05, precision=0.1):
     """Fit the flag window of one comparator.
 
     level holds the noise-free input of each decision and flag its flag (0 or 1). The flag
     probability is fitted by a rectangle blurred by Gaussian noise, so each edge is the 50 %
-    point. expected, when given, is the nominal threshold; a window centred farther than
-    tolerance from it raises, which catches swapped flag columns.
+    point, found by maximum likelihood. expected, when given, is the nominal threshold; a window centred farther than
+    tolerance from it raises, which catches swapped flag columns. A fit whose standard error
+    of Vp, from the covariance, exceeds precision times Vp raises, as does one whose
+    covariance is not finite.
     """
     level = _as_vector(level, "level")
     flag = _as_vector(flag, "flag")
@@ -76,23 +79,70 @@ def fit_window(level, flag, expected=None, tolerance=0.05):
     if inside.size == 0:
         inside = np.array([int(np.argmax(probability))])
     pitch = float(np.min(np.diff(values)))
-    guess = [values[inside[0]] - pitch / 2, values[inside[-1]] + pitch / 2, pitch]
+    guess = np.array([values[inside[0]] - pitch / 2, values[inside[-1]] + pitch / 2, pitch])
+    scale = pitch
 
-    # fit edges and noise, weighted by the binomial spread
-    spread = np.sqrt(np.clip(probability * (1 - probability), 0.05, None) / counts)
-    try:
-        (low, high, sigma), _ = curve_fit(
-            _flag_model, values, probability, p0=guess, sigma=spread, maxfev=20000
-        )
-    except RuntimeError as error:
-        raise ValueError("window fit did not converge") from error
-    sigma = abs(sigma)
+    # fit edges and noise by maximum likelihood over the flag counts
+    flagged = np.bincount(index, weights=flag)
+
+    def model(theta):
+        low, high, log_sigma = theta
+        return _flag_model(values, low * scale, high * scale, scale * np.exp(log_sigma))
+
+    def cost(theta):
+        chance = np.clip(model(theta), 1e-12, 1 - 1e-12)
+        return -np.sum(flagged * np.log(chance) + (counts - flagged) * np.log(1 - chance))
+
+    start = np.array([guess[0] / scale, guess[1] / scale, 0.0])
+    result = minimize(cost, start, method="Nelder-Mead",
+                      options={"xatol": 1e-4, "fatol": 1e-6, "maxiter": 4000})
+    if not result.success:
+        raise ValueError(f"window fit did not converge: {result.message}")
+    low, high, sigma = result.x[0] * scale, result.x[1] * scale, scale * np.exp(result.x[2])
     if not low < high:
         raise ValueError("fitted window has no width")
     if low < values[0] or high > values[-1]:
         raise ValueError("fitted edges lie outside the input range")
+    # An edge sharper than a quarter of the pitch falls between two levels and is not located.
+    if sigma < pitch / 4:
+        raise ValueError(
+            f"fitted noise {sigma * 1e3:.3f} mV is below a quarter of the {pitch * 1e3:.3f} mV "
+            "pitch, so the edges are not resolved"
+        )
 
-    window = Window(float(low), float(high), float(sigma), int(values.size), int(level.size))
+    # covariance from the Fisher information of the binomial counts
+    theta = np.array([low, high, sigma])
+    step = np.array([1e-3, 1e-3, 1e-3]) * sigma
+    slopes = []
+    for axis in range(3):
+        up, down = theta.copy(), theta.copy()
+        up[axis] += step[axis]
+        down[axis] -= step[axis]
+        slopes.append((_flag_model(values, *up) - _flag_model(values, *down)) / (2 * step[axis]))
+    slopes = np.array(slopes)
+    chance = np.clip(_flag_model(values, *theta), 1e-9, 1 - 1e-9)
+    information = (slopes * counts / (chance * (1 - chance))) @ slopes.T
+    with np.errstate(all="ignore"):
+        try:
+            covariance = np.linalg.inv(information)
+        except np.linalg.LinAlgError:
+            covariance = np.full((3, 3), np.inf)
+
+    # judge the fit by the standard error of Vp
+    variance = 0.25 * (covariance[0, 0] + covariance[1, 1] - 2 * covariance[0, 1])
+    if not np.all(np.isfinite(covariance)) or not variance >= 0:
+        raise ValueError("window fit has no finite covariance")
+    vp_error = float(np.sqrt(variance))
+    vp = 0.5 * (high - low)
+    if vp_error > precision * vp:
+        raise ValueError(
+            f"window fit is too uncertain: Vp {vp * 1e3:.3f} mV with a standard error of "
+            f"{vp_error * 1e3:.3f} mV, more than {precision:.0%} of it"
+        )
+
+    window = Window(
+        float(low), float(high), float(sigma), int(values.size), int(level.size), vp_error
+    )
     if expected is not None and abs(window.centre - expected) > tolerance:
         raise ValueError(
             f"window centre {window.centre:.4f} V is more than {tolerance} V from {expected} V"
@@ -140,3 +190,54 @@ def sample_at_strobes(time, strobe, columns, threshold, delay):
             raise ValueError("a column differs in length from time")
         samples.append(np.interp(crossing + delay, time, column))
     return crossing, np.column_stack(samples)
+
+
+def network_impedance(frequency, network):
+    """Impedance of R0 in parallel with Ca and with each series pair (R, C) that follows."""
+    omega = 2j * np.pi * np.asarray(frequency, dtype=float)
+    r0, ca, *pairs = network
+    admittance = 1 / r0 + omega * ca
+    for resistance, capacitance in zip(pairs[0::2], pairs[1::2]):
+        admittance = admittance + 1 / (resistance + 1 / (omega * capacitance))
+    return 1 / admittance
+
+
+def fit_impedance(frequency, impedance, branches=3, tolerance=0.1):
+    """Fit an output impedance by R0 || Ca || (R1 + C1) || ... with `branches` series pairs.
+
+    Returns the network as (R0, Ca, R1, C1, ...) in ohms and farads. A fit whose magnitude
+    misses a point by more than tolerance (relative), or whose phase misses by more than
+    tolerance radians, raises.
+    """
+    frequency = _as_vector(frequency, "frequency")
+    impedance = np.asarray(impedance, dtype=complex)
+    if impedance.shape != frequency.shape or not np.all(np.isfinite(impedance)):
+        raise ValueError("impedance must be finite and match frequency")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must be positive and rising")
+    if np.any(impedance.real <= 0):
+        raise ValueError("impedance must have a positive real part")
+
+    # start from the low-frequency resistance and the high-frequency capacitance
+    r0 = abs(impedance[0])
+    ca = 1 / (2 * np.pi * frequency[-1] * abs(impedance[-1]))
+    start = [r0, ca / 4]
+    for branch in range(branches):
+        start += [r0 / 10 ** (branch + 1), ca / 4]
+    start = np.log(start)
+
+    def residual(theta):
+        with np.errstate(all="ignore"):
+            model = network_impedance(frequency, np.exp(np.clip(theta, -80, 80)))
+            misses = np.concatenate([np.log(np.abs(model) / np.abs(impedance)),
+                                     np.angle(model / impedance)])
+        return np.where(np.isfinite(misses), misses, 1e3)
+
+    result = least_squares(residual, start, method="lm", max_nfev=20000)
+    if not result.success:
+        raise ValueError(f"impedance fit did not converge: {result.message}")
+    network = np.exp(result.x)
+    misses = np.abs(residual(result.x))
+    if misses.max() > tolerance:
+        raise ValueError(f"impedance fit misses by {misses.max():.3f} (log magnitude or radians)")
+    return tuple(float(value) for value in network)

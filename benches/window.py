@@ -1,0 +1,518 @@
+"""Sub-ADC decision-time window with a per-die Vr trim."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pigmet.window import fit_impedance, fit_window, sample_at_strobes, widest_width  # noqa: E402
+
+PERIOD = 50e-9
+SHIFT = 12.5e-9
+EDGE = 0.5e-9
+# Read the held flags 20 ns after the strobe rises, before the latches reopen.
+READ_DELAY = 20e-9
+VCM, VCMI, VREFP, VREFN = 0.80, 0.50, 1.10, 0.50
+THRESHOLDS = (-0.15, 0.15)
+IBIAS = 10e-6
+
+# Input noise per decision, one Gaussian draw each strobe. The input quad shows 10 nV/rtHz at
+# its integration bias (.noise at tt, 124 uA a side), integrated over 1/(2 Tint) = 5 GHz with
+# Tint about 100 ps, so 0.7 mV rms differential.
+NOISE = 0.7e-3
+
+# trim conditions and target, as on the tester
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.62
+TARGET_VP = 3.5e-3
+TRIM_START, TRIM_LOW, TRIM_SCAN = 40e-3, -32e-3, 4e-3
+TRIM_STEPS = 3
+TRIM_COARSE_REPEAT = 1
+TRIM_FINE_REPEAT = 4
+
+# Thresholds are located over about 4 sigma of the slices' offset spread, 10.4 mV at ss_cold.
+# The trim reads both sides of each trip point, so a located point may be a few mV off.
+LOCATE_SPAN, LOCATE_PITCH = 48e-3, 6e-3
+# Window passes: a survey around each trip point, then dense levels across each edge, repeated
+# until the fit is precise enough or the passes run out.
+SURVEY_SPAN, SURVEY_PITCH = 12e-3, 1.5e-3
+EDGE_SPAN, EDGE_PITCH, EDGE_REPEAT, EDGE_PASSES = 1.5e-3, 0.25e-3, 2, 3
+DECISION_LIMIT = 600
+
+# Decisions differ from the replica's by a few picoseconds near the window edges, so the charge
+# tolerance is tightened about a hundredfold. The default let the ready edges wander by 10 to
+# 60 ps from one decision to the next.
+TRAN_OPTIONS = "option chgtol=1e-16"
+
+AC_POINTS = "dec 10 1e6 1e11"
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"run this through signoff: {', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
+
+
+def error_lines(output):
+    pattern = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|aborted", re.IGNORECASE)
+    return [line.strip() for line in output.splitlines() if pattern.search(line)]
+
+
+def process_cpu(pid):
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def amplifier_network(env):
+    """Differential output impedance of the real amplifier and MDAC in hold, fitted by a network.
+
+    Phase 1 is held static: C2 holds the residue in feedback and C1 samples the output. The
+    inductors only set the operating point (outputs at VCM, summing nodes at VCMI, latches in
+    hold mode); above 1 MHz they are open."""
+    folder = Path(env["SIGNOFF_DIR"]) / "amplifier"
+    folder.mkdir(exist_ok=True)
+    vdd = float(env["SIGNOFF_VDD"])
+    shift = VCM - VCMI
+    deck = f"""* Pigmet amplifier output impedance in hold
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+
+Vdd vdd 0 {vdd}
+Vrefp vrefp 0 {VREFP}
+Vrefn vrefn 0 {VREFN}
+Vcm vcm 0 {VCM}
+Vcmi vcmi 0 {VCMI}
+Ibias vdd ibias {IBIAS}
+
+* phase 1 held, modes off, DAC at zero
+Vph1 ph1 0 {vdd}
+Vph1e ph1e 0 {vdd}
+Vph1b ph1b 0 0
+Vph1eb ph1eb 0 0
+Vph2 ph2 0 0
+Vph2e ph2e 0 0
+Vph2b ph2b 0 {vdd}
+Vph2eb ph2eb 0 {vdd}
+Vsample sample 0 0
+Vxfer xfer 0 0
+Vselp selp 0 0
+Vselz selz 0 {vdd}
+Vseln seln 0 0
+Vsmpp smpp 0 {VCM}
+Vsmpn smpn 0 {VCM}
+Xmdac vdd 0 smpp smpn sump sumn outp outn vrefp vrefn vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
++ sample xfer selp selz seln track pigmet_mdac
+Xota vdd 0 sumn sump outp outn vcm ibias ph1 ph2 pigmet_ota
+
+* operating point only
+Efbp fbp 0 vol='v(outp) - {shift}'
+Efbn fbn 0 vol='v(outn) - {shift}'
+Lfbp fbp sump 1e6
+Lfbn fbn sumn 1e6
+Ecm cmx 0 vol='1.1 + 100 * ((v(outp) + v(outn)) / 2 - {VCM})'
+Lcm cmx xota.cmctrl 1e6
+Lsample xmdac.samplel vdd 1e6
+Lxfer xmdac.xferl vdd 1e6
+
+* differential test current
+Itestp 0 outp dc 0 ac 0.5
+Itestn 0 outn dc 0 ac 0.5 180
+
+.control
+set num_threads=1
+op
+print v(outp) v(outn) v(sump) v(sumn) v(track) v(xmdac.c1o) v(xmdac.c2o)
+ac {AC_POINTS}
+let impedance = v(outp) - v(outn)
+wrdata impedance.txt real(impedance) imag(impedance)
+.endc
+.end
+"""
+    (folder / "impedance.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "impedance.sp"], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / "impedance.log").write_text(output)
+    if done.returncode != 0 or error_lines(output):
+        raise SystemExit(f"amplifier: ngspice failed, see {folder}/impedance.log")
+
+    # check the hold configuration
+    levels = {}
+    for name in ("outp", "outn", "sump", "sumn", "track", "xmdac.c1o", "xmdac.c2o"):
+        match = re.search(rf"^v\({re.escape(name)}\)\s*=\s*(\S+)", output, re.MULTILINE)
+        if not match:
+            raise SystemExit(f"amplifier: no operating point for {name}, see {folder}/impedance.log")
+        levels[name] = float(match.group(1))
+    if max(abs(levels["outp"] - VCM), abs(levels["outn"] - VCM)) > 0.02:
+        raise SystemExit(f"amplifier: outputs at {levels['outp']:.3f} and {levels['outn']:.3f} V, not at VCM")
+    if levels["track"] > vdd / 2 or min(levels["xmdac.c1o"], levels["xmdac.c2o"]) < vdd / 2:
+        raise SystemExit("amplifier: the MDAC is not in hold")
+
+    data = np.loadtxt(folder / "impedance.txt", ndmin=2)
+    if data.shape[1] != 4 or data.shape[0] < 40:
+        raise SystemExit(f"amplifier: {folder}/impedance.txt has shape {data.shape}")
+    frequency, impedance = data[:, 0], data[:, 1] + 1j * data[:, 3]
+    try:
+        network = fit_impedance(frequency, impedance)
+    except ValueError as error:
+        raise SystemExit(f"amplifier: {error}")
+    r0, ca, *pairs = network
+    text = ", ".join(f"{r:.1f} ohm + {c * 1e15:.0f} fF" for r, c in zip(pairs[0::2], pairs[1::2]))
+    print(f"amplifier: output impedance in hold {abs(impedance[0]):.0f} ohm at 1 MHz, "
+          f"{abs(impedance[np.searchsorted(frequency, 1e9)]):.0f} ohm at 1 GHz; fitted "
+          f"{r0:.0f} ohm || {ca * 1e15:.0f} fF || {text}", flush=True)
+    return network
+
+
+def source_lines(network, side, node):
+    """One side of the residue source: the fitted network halved between source and input."""
+    r0, ca, *pairs = network
+    lines = [f"R0{side} s{side} {node} {r0 / 2:.4g}", f"Ca{side} s{side} {node} {2 * ca:.4g}"]
+    for index, (resistance, capacitance) in enumerate(zip(pairs[0::2], pairs[1::2]), 1):
+        lines.append(f"R{index}{side} s{side} b{index}{side} {resistance / 2:.4g}")
+        lines.append(f"C{index}{side} b{index}{side} {node} {2 * capacitance:.4g}")
+    return "\n".join(lines)
+
+
+class Bench:
+    """One ngspice process for the whole run, so the mismatch sample stays the same
+    through the trim and the measurement."""
+
+    def __init__(self, env, network):
+        self.env = env
+        self.folder = Path(env["SIGNOFF_DIR"])
+        self.decisions = 0
+        self.batch = 0
+        self.marker = 0
+        self.vr = 0.0
+        self.temp = None
+        (self.folder / "window.sp").write_text(self.deck(network))
+        self.log = open(self.folder / "window.log", "w")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p"], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        bufsize=1)
+        self.send(["source window.sp"])
+
+    def deck(self, network):
+        return f"""* Pigmet sub-ADC window
+.include {self.env['SIGNOFF_HEADER']}
+.include {self.env['SIGNOFF_NETLIST']}
+
+* supplies and references
+VDD vdd 0 {{vdd}}
+VREFP refp 0 {VREFP}
+RREFP refp vrefp 50
+VREFN refn 0 {VREFN}
+RREFN refn vrefn 50
+VCM cm 0 {VCM}
+RCM cm vcm 50
+VRP rp 0 {VCM}
+RRP rp vrp 50
+VRN rn 0 {VCM}
+RRN rn vrn 50
+
+* strobe: 20 MHz clock through 50 ohm and an inverter pair of kit-cell size
+VCK ck 0 pulse(0 {{vdd}} {PERIOD - 0.5e-9:.4g} 0.5n 0.5n {PERIOD / 2 - 0.5e-9:.4g} {PERIOD:.4g})
+RCK ck ck1 50
+XCKN1 ck2 ck1 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XCKP1 ck2 ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCKN2 strobe ck2 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XCKP2 strobe ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* residue: the level steps in the middle of phi2 with one noise draw a decision
+VLEVEL level 0 PWL(0 0)
+VNOISE noisy level trrandom(2 {PERIOD:.4g} {PERIOD - SHIFT:.4g} {NOISE:.4g} 0)
+BSP sp 0 V = {VCM} + v(noisy) / 2
+BSN sn 0 V = {VCM} - v(noisy) / 2
+
+* amplifier output in hold, fitted at this corner
+{source_lines(network, "p", "resp")}
+{source_lines(network, "n", "resn")}
+
+XDUT vdd 0 resp resn vrefp vrefn vcm vrp vrn strobe d1 d2 f1 f2 pigmet_subadc
+
+* bridge inputs
+CD1 d1 0 5f
+CD2 d2 0 5f
+CF1 f1 0 5f
+CF2 f2 0 5f
+
+.control
+set num_threads=1
+save strobe level f1 f2 d1 d2
+.endc
+.end
+"""
+
+    def send(self, commands):
+        self.marker += 1
+        mark = f"@@window:{self.marker}"
+        for command in commands:
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.write(f"echo {mark}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.flush()
+                raise SystemExit(f"window: ngspice stopped, see {self.folder}/window.log")
+            self.log.write(line)
+            text = line.strip()
+            if text == mark:
+                break
+            lines.append(text)
+        errors = error_lines("\n".join(lines))
+        if errors:
+            self.log.flush()
+            raise SystemExit(f"window: ngspice reported {errors[:2]}, see {self.folder}/window.log")
+        return lines
+
+    def condition(self, vdd, temp):
+        """Move supply and temperature; the mismatch sample is kept across the reset."""
+        self.send([f"alterparam vdd={vdd}", "reset", f"option temp={temp}"])
+        self.vdd, self.temp = vdd, temp
+        print(f"window: {vdd:.2f} V, {temp:g} C", flush=True)
+
+    def decide(self, levels, vr):
+        """Simulate one decision at each level and return (d1, d2, f1, f2) for each."""
+        levels = np.asarray(levels, dtype=float)
+        if self.decisions + levels.size + 1 > DECISION_LIMIT:
+            raise SystemExit(f"window: more than {DECISION_LIMIT} decisions asked for")
+        # The first decision after the operating point only settles the bench.
+        series = np.concatenate([[levels[0]], levels])
+        count = series.size
+        points = [(0.0, series[0])]
+        for index in range(1, count):
+            when = (index + 1) * PERIOD - SHIFT
+            points += [(when, series[index - 1]), (when + EDGE, series[index])]
+        stop = count * PERIOD + READ_DELAY + 2e-9
+        self.batch += 1
+        name = f"batch{self.batch:02d}.txt"
+        pwl = " ".join(f"{t:.6e} {v:.7f}" for t, v in points)
+        lines = self.send([
+            f"alter @vlevel[pwl] = [ {pwl} ]",
+            f"alter @vrp[dc] = {VCM + vr / 2:.7f}",
+            f"alter @vrn[dc] = {VCM - vr / 2:.7f}",
+            TRAN_OPTIONS,
+            f"tran 5n {stop:.6e}",
+            f"wrdata {name} v(strobe) v(level) v(d1) v(d2) v(f1) v(f2)",
+            "destroy all",
+        ])
+        temps = {float(match.group(1)) for line in lines
+                 if (match := re.search(r"TEMP\s*=\s*(\S+)", line))}
+        if temps and temps != {float(self.temp)}:
+            raise SystemExit(f"window: ngspice ran at {sorted(temps)} C, not at {self.temp} C")
+
+        # sample each decision and check the count and the levels
+        data = np.loadtxt(self.folder / name, ndmin=2)
+        if data.ndim != 2 or data.shape[1] != 12:
+            raise SystemExit(f"window: {name} has shape {data.shape}")
+        time, strobe = data[:, 0], data[:, 1]
+        columns = [data[:, column] for column in (3, 5, 7, 9, 11)]
+        _, samples = sample_at_strobes(time, strobe, columns, self.vdd / 2, READ_DELAY)
+        if samples.shape[0] != count:
+            raise SystemExit(f"window: {name} holds {samples.shape[0]} decisions, {count} expected")
+        if np.max(np.abs(samples[:, 0] - series)) > 1e-6:
+            raise SystemExit(f"window: {name} levels differ from those asked for")
+        self.decisions += count
+        return (samples[1:, 1:] > self.vdd / 2).astype(int)
+
+    def close(self):
+        cpu = process_cpu(self.process.pid)
+        self.process.stdin.write("quit\n")
+        self.process.stdin.flush()
+        rest, _ = self.process.communicate(timeout=60)
+        self.log.write(rest)
+        self.log.close()
+        return cpu
+
+    def abort(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
+
+
+def locate(bench, vr):
+    """Trip point of each comparator from a coarse staircase over its offset range."""
+    steps = np.arange(-LOCATE_SPAN, LOCATE_SPAN + LOCATE_PITCH / 2, LOCATE_PITCH)
+    levels = np.concatenate([threshold + steps for threshold in THRESHOLDS])
+    outcome = bench.decide(levels, vr)
+    centres = []
+    for column, threshold in enumerate(THRESHOLDS):
+        part = slice(column * steps.size, (column + 1) * steps.size)
+        decision = outcome[part, column]
+        # d of the -1/4 comparator rises with the input; d of the +1/4 comparator too
+        switched = np.flatnonzero(decision != decision[0])
+        if decision[0] == decision[-1] or switched.size == 0:
+            raise SystemExit(f"window: comparator {column + 1} did not switch within "
+                             f"{LOCATE_SPAN * 1e3:.0f} mV of {threshold * 1e3:+.0f} mV")
+        first = switched[0]
+        centre = threshold + steps[first] - LOCATE_PITCH / 2
+        centres.append(centre)
+        print(f"window: comparator {column + 1} trips near {centre * 1e3:+.2f} mV", flush=True)
+    return centres
+
+
+def flag_fraction(bench, centres, vr, repeat):
+    """Fraction of decisions flagged at TARGET_VP either side of both trip points."""
+    levels = []
+    for centre in centres:
+        levels += [centre - TARGET_VP, centre + TARGET_VP]
+    outcome = bench.decide(np.repeat(levels, repeat), vr)
+    flags = np.concatenate([outcome[: 2 * repeat, 2], outcome[2 * repeat:, 3]])
+    fraction = float(flags.mean())
+    print(f"window: trim Vr {vr * 1e3:+7.3f} mV, {flags.sum()} of {flags.size} flagged", flush=True)
+    return fraction
+
+
+def trim(bench, centres):
+    """Search Vr by flag counts until the window edges sit at TARGET_VP, as the tester does.
+
+    The replica's delay depends on the size of its input, so the window is V-shaped in Vr about
+    the replica's own trip point. The scan comes down from a wide window, so it ends on the
+    branch above that point."""
+    high, high_fraction = None, None
+    vr = TRIM_START
+    while vr >= TRIM_LOW:
+        fraction = flag_fraction(bench, centres, vr, TRIM_COARSE_REPEAT)
+        if fraction < 1 and high is not None:
+            fraction = flag_fraction(bench, centres, vr, TRIM_FINE_REPEAT)
+        if fraction < 0.5:
+            break
+        high, high_fraction = vr, fraction
+        vr -= TRIM_SCAN
+    else:
+        raise SystemExit(f"window: every scanned Vr down to {TRIM_LOW * 1e3:.0f} mV flags the target levels")
+    if high is None:
+        raise SystemExit(f"window: Vr = {TRIM_START * 1e3:.0f} mV does not open the window to the target")
+    low, low_fraction = vr, fraction
+
+    # refine inside the bracket by interpolation
+    for _ in range(TRIM_STEPS):
+        if high - low < 0.3e-3:
+            break
+        vr = low + (0.5 - low_fraction) / (high_fraction - low_fraction) * (high - low)
+        vr = min(max(vr, low + 0.15 * (high - low)), high - 0.15 * (high - low))
+        fraction = flag_fraction(bench, centres, vr, TRIM_FINE_REPEAT)
+        if fraction < 0.5:
+            low, low_fraction = vr, fraction
+        else:
+            high, high_fraction = vr, fraction
+    return low + (0.5 - low_fraction) / (high_fraction - low_fraction) * (high - low)
+
+
+def measure(bench, centres, vr):
+    """Flags around each trip point: a survey, then dense levels across each edge found."""
+    survey = np.arange(-SURVEY_SPAN, SURVEY_SPAN + SURVEY_PITCH / 2, SURVEY_PITCH)
+    levels = np.concatenate([centre + survey for centre in centres])
+    outcome = bench.decide(levels, vr)
+    records = []
+    edges = []
+    for column, centre in enumerate(centres):
+        part = slice(column * survey.size, (column + 1) * survey.size)
+        level, flag = levels[part], outcome[part, 2 + column]
+        records.append([level, flag])
+        inside = np.flatnonzero(flag)
+        if inside.size == 0:
+            raise SystemExit(f"window: comparator {column + 1} never flagged within "
+                             f"{SURVEY_SPAN * 1e3:.0f} mV of its trip point")
+        if inside[0] == 0 or inside[-1] == survey.size - 1:
+            raise SystemExit(f"window: comparator {column + 1} flags at the end of the survey")
+        edges.append((level[inside[0]] - SURVEY_PITCH / 2, level[inside[-1]] + SURVEY_PITCH / 2))
+
+    # dense passes across the edges of each window still short of precision
+    across = np.arange(-EDGE_SPAN, EDGE_SPAN + EDGE_PITCH / 2, EDGE_PITCH)
+    windows = [None, None]
+    for _ in range(EDGE_PASSES):
+        open_columns = [column for column in range(2) if windows[column] is None]
+        if not open_columns:
+            break
+        dense = [(column, np.repeat(edge + across, EDGE_REPEAT))
+                 for column in open_columns for edge in edges[column]]
+        outcome = bench.decide(np.concatenate([levels for _, levels in dense]), vr)
+        start = 0
+        for column, levels in dense:
+            part = slice(start, start + levels.size)
+            records[column][0] = np.concatenate([records[column][0], levels])
+            records[column][1] = np.concatenate([records[column][1], outcome[part, 2 + column]])
+            start += levels.size
+        for column in open_columns:
+            try:
+                window = fit_window(*records[column], expected=THRESHOLDS[column])
+            except ValueError as error:
+                print(f"window: comparator {column + 1} after {records[column][0].size} decisions: {error}",
+                      flush=True)
+                continue
+            windows[column] = window
+
+        # move the edges of an imprecise window onto its rough fit
+        for column in open_columns:
+            if windows[column] is None:
+                try:
+                    rough = fit_window(*records[column], precision=np.inf)
+                    edges[column] = (rough.low, rough.high)
+                except ValueError:
+                    pass
+    return records
+
+
+def main():
+    env = environment()
+    temp, vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
+    started = os.times()
+    network = amplifier_network(env)
+    ac_cpu = os.times().children_user - started.children_user
+
+    bench = Bench(env, network)
+    try:
+        # trim at 27 C and the low supply
+        bench.condition(TRIM_VDD, TRIM_TEMP)
+        centres = locate(bench, 0.0)
+        vr = trim(bench, centres)
+        print(f"vr_trim_mv = {vr * 1e3:.3f}")
+
+        # measure at the corner
+        bench.condition(vdd, temp)
+        records = measure(bench, centres, vr)
+        cpu = bench.close()
+    except BaseException:
+        bench.abort()
+        print(f"decisions = {bench.decisions}")
+        raise
+    print(f"window: {bench.decisions} decisions, {cpu:.1f} CPU-s in the transient, {ac_cpu:.1f} CPU-s "
+          f"in the amplifier run", flush=True)
+    print(f"decisions = {bench.decisions}")
+
+    np.savetxt(Path(env["SIGNOFF_DIR"]) / "window_flags.csv",
+               np.column_stack([np.concatenate([r[0] for r in records]),
+                                np.concatenate([np.full(r[0].size, i + 1) for i, r in enumerate(records)]),
+                                np.concatenate([r[1] for r in records])]),
+               delimiter=",", header="level_v,comparator,flag", fmt=["%.7f", "%d", "%d"], comments="")
+
+    windows = []
+    for column, (level, flag) in enumerate(records):
+        try:
+            window = fit_window(level, flag, expected=THRESHOLDS[column])
+        except ValueError as error:
+            raise SystemExit(f"window: comparator {column + 1}: {error}")
+        print(f"window: comparator {column + 1} centred at {window.centre * 1e3:+.2f} mV, Vp "
+              f"{window.vp * 1e3:.3f} +- {window.vp_error * 1e3:.3f} mV, noise {window.sigma * 1e3:.2f} mV, "
+              f"{window.samples} decisions on {window.levels} levels", flush=True)
+        print(f"vp_mv = {window.vp * 1e3:.3f}")
+        windows.append(window)
+    width = widest_width(windows)
+    print(f"window: widest 2Vp {width * 1e3:.3f} mV against 14 mV, and 8 mV for the stretch goal", flush=True)
+    print(f"width_mv = {width * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    main()
