@@ -31,18 +31,19 @@ NOISE = 0.7e-3
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.62
 TARGET_VP = 3.5e-3
-TRIM_START, TRIM_LOW, TRIM_SCAN = 40e-3, -32e-3, 4e-3
-TRIM_STEPS = 3
+TRIM_START, TRIM_LOW, TRIM_SCAN = 32e-3, -32e-3, 8e-3
+TRIM_STEPS = 5
 TRIM_COARSE_REPEAT = 1
-TRIM_FINE_REPEAT = 4
+TRIM_FINE_REPEAT = 3
 
 # Thresholds are located over about 4 sigma of the slices' offset spread, 10.4 mV at ss_cold.
 # The trim reads both sides of each trip point, so a located point may be a few mV off.
 LOCATE_SPAN, LOCATE_PITCH = 48e-3, 6e-3
+BISECTION = (1, 1, 1, 3, 3)
 # Window passes: a survey around each trip point, then dense levels across each edge, repeated
 # until the fit is precise enough or the passes run out.
-SURVEY_SPAN, SURVEY_PITCH = 12e-3, 1.5e-3
-EDGE_SPAN, EDGE_PITCH, EDGE_REPEAT, EDGE_PASSES = 1.5e-3, 0.25e-3, 2, 3
+SURVEY_SPAN, SURVEY_PITCH = 10.5e-3, 1.5e-3
+EDGE_SPAN, EDGE_PITCH, EDGE_REPEAT, EDGE_PASSES = 1.25e-3, 0.25e-3, 2, 3
 DECISION_LIMIT = 600
 
 # Decisions differ from the replica's by a few picoseconds near the window edges, so the charge
@@ -160,7 +161,7 @@ wrdata impedance.txt real(impedance) imag(impedance)
         raise SystemExit(f"amplifier: {folder}/impedance.txt has shape {data.shape}")
     frequency, impedance = data[:, 0], data[:, 1] + 1j * data[:, 3]
     try:
-        network = fit_impedance(frequency, impedance)
+        network = fit_impedance(frequency, impedance, branches=4)
     except ValueError as error:
         raise SystemExit(f"amplifier: {error}")
     r0, ca, *pairs = network
@@ -176,7 +177,8 @@ def source_lines(network, side, node):
     r0, ca, *pairs = network
     lines = [f"R0{side} s{side} {node} {r0 / 2:.4g}", f"Ca{side} s{side} {node} {2 * ca:.4g}"]
     for index, (resistance, capacitance) in enumerate(zip(pairs[0::2], pairs[1::2]), 1):
-        lines.append(f"R{index}{side} s{side} b{index}{side} {resistance / 2:.4g}")
+        # a branch fitted as a bare capacitor keeps a milliohm so that its node is defined
+        lines.append(f"R{index}{side} s{side} b{index}{side} {max(resistance / 2, 1e-3):.4g}")
         lines.append(f"C{index}{side} b{index}{side} {node} {2 * capacitance:.4g}")
     return "\n".join(lines)
 
@@ -342,23 +344,36 @@ save strobe level f1 f2 d1 d2
 
 
 def locate(bench, vr):
-    """Trip point of each comparator from a coarse staircase over its offset range."""
+    """Trip point of each comparator: a coarse staircase over its offset range, then bisection.
+
+    The trim reads flags either side of these points, and an error there flattens its count,
+    so the bisection ends with a majority of three decisions a step."""
     steps = np.arange(-LOCATE_SPAN, LOCATE_SPAN + LOCATE_PITCH / 2, LOCATE_PITCH)
     levels = np.concatenate([threshold + steps for threshold in THRESHOLDS])
     outcome = bench.decide(levels, vr)
-    centres = []
+    brackets = []
     for column, threshold in enumerate(THRESHOLDS):
         part = slice(column * steps.size, (column + 1) * steps.size)
         decision = outcome[part, column]
-        # d of the -1/4 comparator rises with the input; d of the +1/4 comparator too
-        switched = np.flatnonzero(decision != decision[0])
-        if decision[0] == decision[-1] or switched.size == 0:
+        # d rises with the input at both thresholds
+        if decision[0] != 0 or decision[-1] != 1:
             raise SystemExit(f"window: comparator {column + 1} did not switch within "
                              f"{LOCATE_SPAN * 1e3:.0f} mV of {threshold * 1e3:+.0f} mV")
-        first = switched[0]
-        centre = threshold + steps[first] - LOCATE_PITCH / 2
-        centres.append(centre)
-        print(f"window: comparator {column + 1} trips near {centre * 1e3:+.2f} mV", flush=True)
+        first = int(np.flatnonzero(decision)[0])
+        brackets.append([threshold + steps[first - 1], threshold + steps[first]])
+
+    for repeat in BISECTION:
+        middles = [0.5 * (low + high) for low, high in brackets]
+        outcome = bench.decide(np.repeat(middles, repeat), vr)
+        for column, middle in enumerate(middles):
+            votes = outcome[column * repeat:(column + 1) * repeat, column]
+            if 2 * votes.sum() > repeat:
+                brackets[column][1] = middle
+            else:
+                brackets[column][0] = middle
+    centres = [0.5 * (low + high) for low, high in brackets]
+    for column, centre in enumerate(centres):
+        print(f"window: comparator {column + 1} trips at {centre * 1e3:+.2f} mV", flush=True)
     return centres
 
 
@@ -384,8 +399,6 @@ def trim(bench, centres):
     vr = TRIM_START
     while vr >= TRIM_LOW:
         fraction = flag_fraction(bench, centres, vr, TRIM_COARSE_REPEAT)
-        if fraction < 1 and high is not None:
-            fraction = flag_fraction(bench, centres, vr, TRIM_FINE_REPEAT)
         if fraction < 0.5:
             break
         high, high_fraction = vr, fraction
@@ -396,13 +409,20 @@ def trim(bench, centres):
         raise SystemExit(f"window: Vr = {TRIM_START * 1e3:.0f} mV does not open the window to the target")
     low, low_fraction = vr, fraction
 
-    # refine inside the bracket by interpolation
+    # bisect while the bracket is wide, then interpolate on fuller counts
     for _ in range(TRIM_STEPS):
         if high - low < 0.3e-3:
             break
-        vr = low + (0.5 - low_fraction) / (high_fraction - low_fraction) * (high - low)
-        vr = min(max(vr, low + 0.15 * (high - low)), high - 0.15 * (high - low))
-        fraction = flag_fraction(bench, centres, vr, TRIM_FINE_REPEAT)
+        if high - low > 2.5e-3:
+            vr, repeat = 0.5 * (low + high), TRIM_COARSE_REPEAT
+        else:
+            if low_fraction < 0.5 and high_fraction > 0.5 and high_fraction - low_fraction < 1:
+                vr = low + (0.5 - low_fraction) / (high_fraction - low_fraction) * (high - low)
+                vr = min(max(vr, low + 0.2 * (high - low)), high - 0.2 * (high - low))
+            else:
+                vr = 0.5 * (low + high)
+            repeat = TRIM_FINE_REPEAT
+        fraction = flag_fraction(bench, centres, vr, repeat)
         if fraction < 0.5:
             low, low_fraction = vr, fraction
         else:

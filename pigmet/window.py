@@ -221,10 +221,6 @@ def fit_impedance(frequency, impedance, branches=3, tolerance=0.1):
     # start from the low-frequency resistance and the high-frequency capacitance
     r0 = abs(impedance[0])
     ca = 1 / (2 * np.pi * frequency[-1] * abs(impedance[-1]))
-    start = [r0, ca / 4]
-    for branch in range(branches):
-        start += [r0 / 10 ** (branch + 1), ca / 4]
-    start = np.log(start)
 
     def residual(theta):
         with np.errstate(all="ignore"):
@@ -233,11 +229,21 @@ def fit_impedance(frequency, impedance, branches=3, tolerance=0.1):
                                      np.angle(model / impedance)])
         return np.where(np.isfinite(misses), misses, 1e3)
 
-    result = least_squares(residual, start, method="lm", max_nfev=20000)
-    if not result.success:
-        raise ValueError(f"impedance fit did not converge: {result.message}")
-    network = np.exp(result.x)
-    misses = np.abs(residual(result.x))
-    if misses.max() > tolerance:
-        raise ValueError(f"impedance fit misses by {misses.max():.3f} (log magnitude or radians)")
+    # keep the best of a few starting ladders, because the branches can trade places
+    best = None
+    for spacing in (10.0, 3.0, 30.0):
+        for share in (4.0, 10.0):
+            start = [r0, ca / share]
+            for branch in range(branches):
+                start += [r0 / spacing ** (branch + 1), ca / share]
+            result = least_squares(residual, np.log(start), method="lm", max_nfev=20000)
+            miss = np.abs(residual(result.x)).max()
+            if result.success and (best is None or miss < best[0]):
+                best = (miss, result.x)
+    if best is None:
+        raise ValueError("impedance fit did not converge")
+    miss, theta = best
+    if miss > tolerance:
+        raise ValueError(f"impedance fit misses by {miss:.3f} (log magnitude or radians)")
+    network = np.exp(np.clip(theta, -80, 80))
     return tuple(float(value) for value in network)

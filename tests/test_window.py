@@ -5,7 +5,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pigmet.window import Window, fit_window, sample_at_strobes, widest_width
+from pigmet.window import (
+    Window,
+    fit_impedance,
+    fit_window,
+    network_impedance,
+    sample_at_strobes,
+    widest_width,
+)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -18,7 +25,7 @@ def synthetic_flags(centre, vp, noise, pitch=0.25e-3, span=10e-3, repeat=40, see
 
 
 def read_case():
-    table = np.loadtxt(CASES / "window_flags_two_thresholds.csv", delimiter=",", skiprows=1)
+    table = np.loadtxt(CASES / "window_flags_two_thresholds.csv", delimiter=",")
     return table[:, 0], table[:, 1], table[:, 2]
 
 
@@ -49,6 +56,21 @@ def test_recorded_case():
     assert first.centre == pytest.approx(-0.1512, abs=0.25e-3)
     assert second.vp == pytest.approx(2e-3, abs=0.25e-3)
     assert second.centre == pytest.approx(0.1494, abs=0.25e-3)
+
+
+def test_too_few_decisions_fail():
+    print("fitting a 1.5 mV window from one decision a level at 1 mV pitch")
+    level, flag = synthetic_flags(0.1503, 1.5e-3, 0.7e-3, pitch=1e-3, span=12e-3, repeat=1)
+    with pytest.raises(ValueError, match="uncertain|resolved|covariance"):
+        fit_window(level, flag, expected=0.15)
+
+
+def test_enough_decisions_pass_at_the_smallest_window():
+    print("fitting a 1.5 mV window from 12 decisions a level at 0.25 mV pitch")
+    level, flag = synthetic_flags(0.1503, 1.5e-3, 0.7e-3, pitch=0.25e-3, span=6e-3, repeat=12)
+    window = fit_window(level, flag, expected=0.15)
+    assert window.vp == pytest.approx(1.5e-3, abs=0.2e-3)
+    assert window.vp_error <= 0.1 * window.vp
 
 
 def test_swapped_flag_columns_raise():
@@ -130,3 +152,23 @@ def test_sample_at_strobes():
         sample_at_strobes(time, np.zeros_like(time), [flag], 0.9, 20e-9)
     with pytest.raises(ValueError):
         sample_at_strobes(time, strobe, [flag[:-1]], 0.9, 20e-9)
+
+
+def test_impedance_fit_recovers_a_network():
+    print("fitting a known output network from 1 MHz to 100 GHz")
+    frequency = np.logspace(6, 11, 51)
+    known = (800.0, 230e-15, 230.0, 670e-15, 32.0, 425e-15, 3.8, 155e-15)
+    network = fit_impedance(frequency, network_impedance(frequency, known))
+    fitted = network_impedance(frequency, network)
+    assert np.max(np.abs(fitted / network_impedance(frequency, known) - 1)) < 0.02
+    assert network[0] == pytest.approx(800.0, rel=0.02)
+
+
+def test_impedance_fit_rejects_a_bad_record():
+    print("rejecting an impedance record with a negative resistance and one out of order")
+    frequency = np.logspace(6, 11, 51)
+    impedance = network_impedance(frequency, (800.0, 230e-15, 230.0, 670e-15, 32.0, 425e-15, 3.8, 155e-15))
+    with pytest.raises(ValueError):
+        fit_impedance(frequency, -impedance)
+    with pytest.raises(ValueError):
+        fit_impedance(frequency[::-1], impedance)

@@ -43,6 +43,7 @@ def header(corner):
 
 def simulate(corner, name, vin, vr):
     """Two decisions at a DC input; returns the second's decision times and signs."""
+    half = CORNERS[corner][1] / 2
     folder = FOLDER / corner
     folder.mkdir(parents=True, exist_ok=True)
     deck = f"""* decision time, {corner}
@@ -67,11 +68,11 @@ set num_threads=1
 option reltol=1e-4 trtol=1
 save strobe xdut.xs2.rdy xdut.rdyref d2 xdut.repa xdut.repb
 tran 5n {2 * PERIOD + 24e-9:.4g}
-meas tran strobe when v(strobe)={{vdd/2}} rise=2
-meas tran slice when v(xdut.xs2.rdy)={{vdd/2}} rise=2
-meas tran replica when v(xdut.rdyref)={{vdd/2}} rise=2
-meas tran decision find v(d2) at={2 * PERIOD + 20e-9:.4g}
-meas tran replicaside find v(xdut.repb) at={2 * PERIOD + 20e-9:.4g}
+meas tran t_strobe when v(strobe)={half} rise=2
+meas tran t_slice when v(xdut.xs2.rdy)={half} rise=2
+meas tran t_replica when v(xdut.rdyref)={half} rise=2
+meas tran v_decision find v(d2) at={2 * PERIOD + 20e-9:.4g}
+meas tran v_replica find v(xdut.repb) at={2 * PERIOD + 20e-9:.4g}
 .endc
 .end
 """
@@ -82,7 +83,8 @@ meas tran replicaside find v(xdut.repb) at={2 * PERIOD + 20e-9:.4g}
     (folder / f"{name}.log").write_text(output)
     values = {}
     for key in ("strobe", "slice", "replica", "decision", "replicaside"):
-        match = re.search(rf"^{key}\s*=\s*(\S+)", output, re.MULTILINE)
+        measure = {"decision": "v_decision", "replicaside": "v_replica"}.get(key, f"t_{key}")
+        match = re.search(rf"^{measure}\s*=\s*(\S+)", output, re.MULTILINE)
         if match:
             values[key] = float(match.group(1))
     if done.returncode != 0 or not {"strobe", "decision", "replicaside"} <= set(values):

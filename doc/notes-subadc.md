@@ -1,0 +1,37 @@
+# Sub-ADC notes
+
+These notes cover the quantizer of the sub-ADC (pigmet_subadc) and its window bench. Every figure comes from the schematic and names the run folder under build/ that made it.
+
+## Design
+
+Each quantizer slice is a StrongARM comparator with a signal pair on the residue and a reference pair on two taps of the threshold ladder, followed by a ready detector, a symmetric arbiter and hold latches for d and f. The replica is two unit front ends (comparator, ready detector and the two decision buffers) joined node for node, so it is an exact copy of a slice front end at twice the width (M = N = 2) with two independent mismatch draws.
+
+| Cell | Contents |
+|---|---|
+| pigmet_subadc_strongarm | StrongARM with signal and reference pairs, unchanged device list |
+| pigmet_subadc_xnor | Ready detector: skewed inverters on OUTA and OUTB, NAND2 and OAI21 forming an XNOR, output inverter, so RDY rests low and rises at a decision |
+| pigmet_subadc_front | Comparator, ready detector and the two buffers that feed the d latch |
+| pigmet_subadc_slice | Front end, d latch, NAND arbiter gated by STROBE, f latch |
+| pigmet_subadc | Ladder, tap decoupling, two slices, the replica's input networks and decoupling, two replica front ends |
+
+The skewed inverters (NMOS 1.5/0.15, PMOS 0.42/1) trip at 0.57 to 0.66 V across the five corners, below the metastable common mode of the comparator outputs, which is 0.73 V at ss_cold and 0.81 to 0.98 V elsewhere (build/scratch/meta_*.sp, schematic, no mismatch).
+
+The replica's signal pair is taken a quarter of the way from VRP and VRN to VREFP and VREFN, so it sits 75 mV either side of 0.8 V like a slice at its threshold and sees three quarters of VRP − VRN on top. Its reference pair comes from a ladder of its own (taps 3 and 5), so its common mode never touches VCM. Each replica input has twice a tap's MIM decoupling.
+
+## Window bench
+
+The window bench is a command bench. It first measures the differential output impedance of the real amplifier and MDAC held in phase 1 (C2 holding the residue in feedback, C1 sampling the output) by an AC run, fits it with R0 in parallel with a capacitor and four series RC branches, and drives the sub-ADC's residue inputs through that network. Then, inside one ngspice run, it trims Vr at 27 °C and 1.62 V from flag counts and measures both windows at the corner's own temperature and supply.
+
+The trim reads the flags at 3.5 mV either side of both trip points. Because the replica's delay depends on the size of its input, the flag count is V-shaped in Vr, so the search comes down from Vr = +40 mV in 8 mV steps and then bisects and interpolates on the upper branch. A temperature change inside one run was checked against a separate run at the other temperature with the same seed: the drain currents of two mismatched devices agreed to all printed digits at 27 °C and 125 °C, before and after an alterparam and reset (build/scratch/tempchk.sp).
+
+The window fit is a maximum-likelihood fit of a rectangle blurred by Gaussian noise to the flag counts. It fails when it does not converge, when its covariance is not finite, when the fitted noise is below a quarter of the level pitch (the edges are then not located), or when the standard error of Vp exceeds a tenth of Vp.
+
+## Failures met
+
+| Run | Failure | Cause | Fix |
+|---|---|---|---|
+| build/scratch/meta_*.sp | First stage of the ready detector tripped at 0.70 V at ff_cold | NMOS 1/0.15 against PMOS 0.42/0.6 | NMOS 1.5/0.15, PMOS 0.42/1: 0.57 to 0.66 V |
+| build/w1_tt | Flags scattered over 10 to 25 mV with no clear window | The transient's default tolerances let the ready edges of slice and replica wander by 10 to 60 ps between decisions, against a slope near 35 ps per e-fold of input | chgtol = 1e-16: the edges then agree within about 1 ps with a run at a 10 ps maximum step (build/scratch/exp_*.sp) |
+| study in build/scratch/study2.py | Least-squares fits of sparse flag counts returned Vp on a 0.125 mV grid with an infinite or understated covariance | Weighted least squares on clipped binomial weights, noise collapsing to zero | Maximum-likelihood fit with the covariance from the Fisher information |
+| build/w2_tt | Trim walked to ever more negative Vr | The window is V-shaped in Vr about the replica's trip point, and the search assumed it rising | Scan down from +40 mV, then refine on the upper branch |
+| build/w3_ss_cold | Impedance fit missed by 0.107 | Three RC branches do not follow the ss_cold impedance above 10 GHz | Four branches and a few starting ladders |
