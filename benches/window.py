@@ -31,7 +31,7 @@ NOISE = 0.7e-3
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.62
 TARGET_VP = 3.5e-3
-TRIM_START, TRIM_LOW, TRIM_SCAN = 32e-3, -32e-3, 8e-3
+TRIM_START, TRIM_LOW, TRIM_SCAN = 30e-3, -30e-3, 6e-3
 TRIM_STEPS = 5
 TRIM_COARSE_REPEAT = 1
 TRIM_FINE_REPEAT = 3
@@ -393,12 +393,15 @@ def trim(bench, centres):
     """Search Vr by flag counts until the window edges sit at TARGET_VP, as the tester does.
 
     The replica's delay depends on the size of its input, so the window is V-shaped in Vr about
-    the replica's own trip point. The scan comes down from a wide window, so it ends on the
+    the replica's own trip point. The scan comes down from a wide window in steps shorter than
+    the span in which fewer than half the target decisions flag (about 9 mV), so it ends on the
     branch above that point."""
     high, high_fraction = None, None
     vr = TRIM_START
     while vr >= TRIM_LOW:
         fraction = flag_fraction(bench, centres, vr, TRIM_COARSE_REPEAT)
+        if 0 < fraction < 1:
+            fraction = flag_fraction(bench, centres, vr, TRIM_FINE_REPEAT)
         if fraction < 0.5:
             break
         high, high_fraction = vr, fraction
