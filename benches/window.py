@@ -39,7 +39,7 @@ TRIM_FINE_REPEAT = 3
 # Thresholds are located over about 4 sigma of the slices' offset spread, 10.4 mV at ss_cold.
 # The trim reads both sides of each trip point, so a located point may be a few mV off.
 LOCATE_SPAN, LOCATE_PITCH = 48e-3, 6e-3
-BISECTION = (1, 1, 1, 3, 3)
+BISECTION = (1, 3, 3, 3)
 # Window passes: a survey around each trip point, then dense levels across each edge, repeated
 # until the fit is precise enough or the passes run out.
 SURVEY_SPAN, SURVEY_PITCH = 10.5e-3, 1.5e-3
@@ -426,6 +426,8 @@ def trim(bench, centres):
                 vr = 0.5 * (low + high)
             repeat = TRIM_FINE_REPEAT
         fraction = flag_fraction(bench, centres, vr, repeat)
+        if repeat == TRIM_COARSE_REPEAT and 0 < fraction < 1:
+            fraction = flag_fraction(bench, centres, vr, TRIM_FINE_REPEAT)
         if fraction < 0.5:
             low, low_fraction = vr, fraction
         else:

@@ -32,18 +32,21 @@ XNA AI A VSS VSS sky130_fd_pr__nfet_01v8 w={1.5*scale} l=0.15 ad={0.435*scale} a
 XPA AI A VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=1 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
 XNB BI B VSS VSS sky130_fd_pr__nfet_01v8 w={1.5*scale} l=0.15 ad={0.435*scale} as={0.435*scale} pd={2*(1.5*scale+0.29)} ps={2*(1.5*scale+0.29)}
 XPB BI B VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=1 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
-* NAND2 of the inverted inputs, series pull-down at twice the width
-XNN1 NB AI NS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
-XNN2 NS BI VSS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
-XPN1 NB AI VDD VDD sky130_fd_pr__pfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
-XPN2 NB BI VDD VDD sky130_fd_pr__pfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
+* NAND2 of the inverted inputs
+* It only switches in reset, so minimum width keeps AI and BI light.
+XNN1 NB AI NS VSS sky130_fd_pr__nfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
+XNN2 NS BI VSS VSS sky130_fd_pr__nfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
+XPN1 NB AI VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
+XPN2 NB BI VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
 * OAI21, XN = not((AI or BI) and NB)
+* The PMOS stack runs in the reverse order of the NAND's, so AI and BI carry equal loads and
+* both decision directions reach RDY within a few picoseconds. The pull-ups act only in reset.
 XNO1 XN AI OS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
 XNO2 XN BI OS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
 XNO3 OS NB VSS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
-XPO1 XN AI OP VDD sky130_fd_pr__pfet_01v8 w={1.26*scale} l=0.15 ad={0.3654*scale} as={0.3654*scale} pd={2*(1.26*scale+0.29)} ps={2*(1.26*scale+0.29)}
-XPO2 OP BI VDD VDD sky130_fd_pr__pfet_01v8 w={1.26*scale} l=0.15 ad={0.3654*scale} as={0.3654*scale} pd={2*(1.26*scale+0.29)} ps={2*(1.26*scale+0.29)}
-XPO3 XN NB VDD VDD sky130_fd_pr__pfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
+XPO1 XN BI OP VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
+XPO2 OP AI VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
+XPO3 XN NB VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
 * output inverter, rests low; kit inv_1 sizes for the arbiter input
 XNY Y XN VSS VSS sky130_fd_pr__nfet_01v8 w={0.65*scale} l=0.15 ad={0.1885*scale} as={0.1885*scale} pd={2*(0.65*scale+0.29)} ps={2*(0.65*scale+0.29)}
 XPY Y XN VDD VDD sky130_fd_pr__pfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*(1*scale+0.29)} ps={2*(1*scale+0.29)}

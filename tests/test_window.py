@@ -172,3 +172,72 @@ def test_impedance_fit_rejects_a_bad_record():
         fit_impedance(frequency, -impedance)
     with pytest.raises(ValueError):
         fit_impedance(frequency[::-1], impedance)
+
+
+class FakeBench:
+    """Behavioural quantizer: trip points, a replica trip in Vr and Gaussian input noise."""
+
+    def __init__(self, trips=(-0.1431, 0.1427), replica_trip=-4.2e-3, noise=0.7e-3, swap=False, seed=5):
+        self.trips = trips
+        self.replica_trip = replica_trip
+        self.noise = noise
+        self.swap = swap
+        self.rng = np.random.default_rng(seed)
+        self.decisions = 0
+
+    def vp(self, vr):
+        return 0.75 * abs(vr - self.replica_trip)
+
+    def decide(self, levels, vr):
+        levels = np.asarray(levels, dtype=float)
+        self.decisions += levels.size + 1
+        noisy = levels + self.rng.normal(0.0, self.noise, levels.size)
+        columns = [(noisy > trip).astype(int) for trip in self.trips]
+        flags = [(np.abs(noisy - trip) < self.vp(vr)).astype(int) for trip in self.trips]
+        if self.swap:
+            flags.reverse()
+        return np.column_stack(columns + flags)
+
+
+def load_bench_module():
+    import importlib.util
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "window.py"
+    spec = importlib.util.spec_from_file_location("window_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_trim_finds_the_target_window():
+    print("locating and trimming a behavioural quantizer")
+    bench_module = load_bench_module()
+    for replica_trip in (-12e-3, -4.2e-3, 6e-3):
+        fake = FakeBench(replica_trip=replica_trip)
+        centres = bench_module.locate(fake, 0.0)
+        assert centres[0] == pytest.approx(fake.trips[0], abs=1.6e-3)
+        assert centres[1] == pytest.approx(fake.trips[1], abs=1.6e-3)
+        vr = bench_module.trim(fake, centres)
+        assert fake.vp(vr) == pytest.approx(3.5e-3, abs=0.8e-3)
+        assert vr > replica_trip
+
+
+def test_measure_recovers_the_window():
+    print("measuring the window of a behavioural quantizer after the trim")
+    bench_module = load_bench_module()
+    fake = FakeBench()
+    centres = bench_module.locate(fake, 0.0)
+    vr = bench_module.trim(fake, centres)
+    records = bench_module.measure(fake, centres, vr)
+    for column, (level, flag) in enumerate(records):
+        window = fit_window(level, flag, expected=(-0.15, 0.15)[column])
+        assert window.vp == pytest.approx(fake.vp(vr), abs=0.4e-3)
+
+
+def test_trim_fails_with_swapped_flags():
+    print("trimming with F1 and F2 swapped")
+    bench_module = load_bench_module()
+    fake = FakeBench(swap=True)
+    centres = bench_module.locate(fake, 0.0)
+    with pytest.raises(SystemExit):
+        bench_module.trim(fake, centres)
