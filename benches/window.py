@@ -34,7 +34,7 @@ TARGET_VP = 3.5e-3
 TRIM_START, TRIM_LOW, TRIM_SCAN = 30e-3, -30e-3, 6e-3
 TRIM_STEPS = 5
 TRIM_COARSE_REPEAT = 1
-TRIM_FINE_REPEAT = 3
+TRIM_FINE_REPEAT = 2
 
 # Thresholds are located over about 4 sigma of the slices' offset spread, 10.4 mV at ss_cold.
 # The trim reads both sides of each trip point, so a located point may be a few mV off.
@@ -42,8 +42,8 @@ LOCATE_SPAN, LOCATE_PITCH = 48e-3, 6e-3
 BISECTION = (1, 3, 3, 3)
 # Window passes: a survey around each trip point, then dense levels across each edge, repeated
 # until the fit is precise enough or the passes run out.
-SURVEY_SPAN, SURVEY_PITCH = 10.5e-3, 1.5e-3
-EDGE_SPAN, EDGE_PITCH, EDGE_REPEAT, EDGE_PASSES = 1.25e-3, 0.25e-3, 2, 3
+SURVEY_SPAN, SURVEY_PITCH = 9e-3, 1.5e-3
+EDGE_SPAN, EDGE_PITCH, EDGE_REPEAT, EDGE_PASSES = 1e-3, 0.25e-3, 2, 5
 DECISION_LIMIT = 600
 
 # Decisions differ from the replica's by a few picoseconds near the window edges, so the charge
