@@ -35,3 +35,6 @@ The window fit is a maximum-likelihood fit of a rectangle blurred by Gaussian no
 | study in build/scratch/study2.py | Least-squares fits of sparse flag counts returned Vp on a 0.125 mV grid with an infinite or understated covariance | Weighted least squares on clipped binomial weights, noise collapsing to zero | Maximum-likelihood fit with the covariance from the Fisher information |
 | build/w2_tt | Trim walked to ever more negative Vr | The window is V-shaped in Vr about the replica's trip point, and the search assumed it rising | Scan down from +40 mV, then refine on the upper branch |
 | build/w3_ss_cold | Impedance fit missed by 0.107 | Three RC branches do not follow the ss_cold impedance above 10 GHz | Four branches and a few starting ladders |
+| build/w3_ff_hot, build/w4_ss_cold | Vp 5.96 and 6.31 mV at ff_hot, 2.63 mV at ss_cold, although the replica tracked the slice within a few picoseconds in DC | The trip points came from a 3 mV staircase, and a trip point a few millivolts off flattens the trim's flag count, so the trim landed anywhere within a few millivolts of its target | Bisect the trip points after the staircase, majority of three in the last steps |
+| build/w5_ss_hot | Trim scanned past the closed part of the V to -32 mV | A 2-of-4 count at one step read as half, and 8 mV steps can step over the region where fewer than half the target decisions flag | 6 mV steps, and a mixed count is counted again with more decisions |
+| build/w5_ss_cold, build/w6_ss_cold, build/x_ss_trim | Vp at ss_cold 0.65 times Vp at ss, 27 °C, and every window centred about 2 mV below its trip point | The ready detector reached RDY 46 ps (tt) to 54 ps (ss_cold) later when OUTB fell than when OUTA fell (build/scratch/xsize.py). The slow rising edges of the skewed inverters turned the OAI21's series PMOS order and the NAND's stack into a direction-dependent delay. The replica always decides one way, so the window's two edges were unequal and scaled with the corner's time constant | Minimum-width NAND and OAI pull-ups, which only act in reset, and the OAI's PMOS stack in the reverse order of the NAND's: both directions within 4 ps at tt, ss_cold and ff_hot |
