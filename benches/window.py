@@ -36,8 +36,9 @@ TRIM_STEPS = 5
 TRIM_COARSE_REPEAT = 1
 TRIM_FINE_REPEAT = 2
 
-# Thresholds are located over about 4 sigma of the slices' offset spread, 10.4 mV at ss_cold.
-# The trim reads both sides of each trip point, so a located point may be a few mV off.
+# Thresholds are located over about 4 sigma of the slices' offset spread, 10.4 mV at ss_cold,
+# then bisected with these repeats, because the trim's flag count flattens when a trip point is
+# off by more than the input noise.
 LOCATE_SPAN, LOCATE_PITCH = 48e-3, 6e-3
 BISECTION = (1, 3, 3, 3)
 # Window passes: a survey around each trip point, then dense levels across each edge, repeated
