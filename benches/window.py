@@ -439,21 +439,44 @@ def trim(bench, centres):
 def measure(bench, centres, vr):
     """Flags around each trip point: a survey, then dense levels across each edge found."""
     survey = np.arange(-SURVEY_SPAN, SURVEY_SPAN + SURVEY_PITCH / 2, SURVEY_PITCH)
-    levels = np.concatenate([centre + survey for centre in centres])
+    # levels are rounded to 0.1 uV, as the source takes them, so repeats compare equal
+    levels = np.round(np.concatenate([centre + survey for centre in centres]), 7)
     outcome = bench.decide(levels, vr)
     records = []
+    for column in range(2):
+        part = slice(column * survey.size, (column + 1) * survey.size)
+        records.append([levels[part], outcome[part, 2 + column]])
+
+    # extend the survey once on a side where a window reaches its end
+    extra = []
+    for column, centre in enumerate(centres):
+        level, flag = records[column]
+        if flag[0]:
+            extra.append((column, np.round(centre - SURVEY_SPAN - survey[survey > 0], 7)))
+        if flag[-1]:
+            extra.append((column, np.round(centre + SURVEY_SPAN + survey[survey > 0], 7)))
+    if extra:
+        outcome = bench.decide(np.concatenate([levels for _, levels in extra]), vr)
+        start = 0
+        for column, more in extra:
+            part = slice(start, start + more.size)
+            records[column][0] = np.concatenate([records[column][0], more])
+            records[column][1] = np.concatenate([records[column][1], outcome[part, 2 + column]])
+            start += more.size
+
+    # rough edges on the grid of the edge passes
     edges = []
     for column, centre in enumerate(centres):
-        part = slice(column * survey.size, (column + 1) * survey.size)
-        level, flag = levels[part], outcome[part, 2 + column]
-        records.append([level, flag])
+        level, flag = records[column]
+        order = np.argsort(level)
+        level, flag = level[order], flag[order]
         inside = np.flatnonzero(flag)
         if inside.size == 0:
             raise SystemExit(f"window: comparator {column + 1} never flagged within "
                              f"{SURVEY_SPAN * 1e3:.0f} mV of its trip point")
-        if inside[0] == 0 or inside[-1] == survey.size - 1:
-            raise SystemExit(f"window: comparator {column + 1} flags at the end of the survey")
-        edges.append((level[inside[0]] - SURVEY_PITCH / 2, level[inside[-1]] + SURVEY_PITCH / 2))
+        if inside[0] == 0 or inside[-1] == level.size - 1:
+            raise SystemExit(f"window: comparator {column + 1} flags at the end of the extended survey")
+        edges.append([level[inside[0]] - SURVEY_PITCH / 2, level[inside[-1]] + SURVEY_PITCH / 2])
 
     # dense passes across the edges of each window still short of precision
     across = np.arange(-EDGE_SPAN, EDGE_SPAN + EDGE_PITCH / 2, EDGE_PITCH)
@@ -462,7 +485,9 @@ def measure(bench, centres, vr):
         open_columns = [column for column in range(2) if windows[column] is None]
         if not open_columns:
             break
-        dense = [(column, np.repeat(edge + across, EDGE_REPEAT))
+        # Every pass lies on one grid about the trip point, so the fit sees whole levels.
+        dense = [(column, np.round(np.repeat(centres[column] + across + EDGE_PITCH
+                                             * np.round((edge - centres[column]) / EDGE_PITCH), EDGE_REPEAT), 7))
                  for column in open_columns for edge in edges[column]]
         outcome = bench.decide(np.concatenate([levels for _, levels in dense]), vr)
         start = 0

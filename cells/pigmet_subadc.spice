@@ -28,10 +28,12 @@ XRSY Y CLK VDD VDD sky130_fd_pr__pfet_01v8 w={0.6*scale} l=0.15 ad={0.174*scale}
 * outputs together never reads as a decision.
 .subckt pigmet_subadc_xnor VDD VSS A B Y scale=1
 * skewed input inverters, strong NMOS and long weak PMOS
-XNA AI A VSS VSS sky130_fd_pr__nfet_01v8 w={1.5*scale} l=0.15 ad={0.435*scale} as={0.435*scale} pd={2*(1.5*scale+0.29)} ps={2*(1.5*scale+0.29)}
-XPA AI A VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=1 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
-XNB BI B VSS VSS sky130_fd_pr__nfet_01v8 w={1.5*scale} l=0.15 ad={0.435*scale} as={0.435*scale} pd={2*(1.5*scale+0.29)} ps={2*(1.5*scale+0.29)}
-XPB BI B VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=1 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
+* The PMOS current sets the slow rising edge, so its mismatch becomes delay mismatch between
+* slices; three times the minimum area and current keep that within about 20 ps at ss_cold.
+XNA AI A VSS VSS sky130_fd_pr__nfet_01v8 w={4.5*scale} l=0.15 ad={1.305*scale} as={1.305*scale} pd={2*(4.5*scale+0.29)} ps={2*(4.5*scale+0.29)}
+XPA AI A VDD VDD sky130_fd_pr__pfet_01v8 w={1.26*scale} l=1 ad={0.3654*scale} as={0.3654*scale} pd={2*(1.26*scale+0.29)} ps={2*(1.26*scale+0.29)}
+XNB BI B VSS VSS sky130_fd_pr__nfet_01v8 w={4.5*scale} l=0.15 ad={1.305*scale} as={1.305*scale} pd={2*(4.5*scale+0.29)} ps={2*(4.5*scale+0.29)}
+XPB BI B VDD VDD sky130_fd_pr__pfet_01v8 w={1.26*scale} l=1 ad={0.3654*scale} as={0.3654*scale} pd={2*(1.26*scale+0.29)} ps={2*(1.26*scale+0.29)}
 * NAND2 of the inverted inputs
 * It only switches in reset, so minimum width keeps AI and BI light.
 XNN1 NB AI NS VSS sky130_fd_pr__nfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
