@@ -28,8 +28,8 @@ XRSY Y CLK VDD VDD sky130_fd_pr__pfet_01v8 w={0.6*scale} l=0.15 ad={0.174*scale}
 * outputs together never reads as a decision.
 .subckt pigmet_subadc_xnor VDD VSS A B Y scale=1
 * skewed input inverters, strong NMOS and long weak PMOS
-* The PMOS current sets the slow rising edge, so its mismatch becomes delay mismatch between
-* slices; three times the minimum area and current keep that within about 20 ps at ss_cold.
+* The PMOS current sets the slow rising edge, so its mismatch turns into delay mismatch
+* between slices. Three times the minimum area and current reduce that share.
 XNA AI A VSS VSS sky130_fd_pr__nfet_01v8 w={4.5*scale} l=0.15 ad={1.305*scale} as={1.305*scale} pd={2*(4.5*scale+0.29)} ps={2*(4.5*scale+0.29)}
 XPA AI A VDD VDD sky130_fd_pr__pfet_01v8 w={1.26*scale} l=1 ad={0.3654*scale} as={0.3654*scale} pd={2*(1.26*scale+0.29)} ps={2*(1.26*scale+0.29)}
 XNB BI B VSS VSS sky130_fd_pr__nfet_01v8 w={4.5*scale} l=0.15 ad={1.305*scale} as={1.305*scale} pd={2*(4.5*scale+0.29)} ps={2*(4.5*scale+0.29)}
