@@ -311,8 +311,8 @@ save strobe level f1 f2 d1 d2
         ])
         temps = {float(match.group(1)) for line in lines
                  if (match := re.search(r"TEMP\s*=\s*(\S+)", line))}
-        if temps and temps != {float(self.temp)}:
-            raise SystemExit(f"window: ngspice ran at {sorted(temps)} C, not at {self.temp} C")
+        if temps != {float(self.temp)}:
+            raise SystemExit(f"window: ngspice reported {sorted(temps) or 'no'} temperature, not {self.temp} C")
 
         # sample each decision and check the count and the levels
         data = np.loadtxt(self.folder / name, ndmin=2)
