@@ -33,18 +33,57 @@ Schematic, nominal sample. Vr is the trimmed VRP − VRN at the bench's pins, wh
 | Corner | Run | Vr trim (mV) | Vp comparator 1 (mV) | Vp comparator 2 (mV) | 2Vp (mV) | Decisions | Transient CPU (s) |
 |---|---|---|---|---|---|---|---|
 | tt | build/w9_tt | 1.031 | 3.887 | 3.581 | 7.773 | 235 | 45.0 |
-| ss_cold | build/mm2_ss_cold (nominal run) | 1.313 | 3.249 | 3.122 | 6.499 | 244 | see its log |
+| ss_cold | build/mm2_ss_cold (nominal run) | 1.313 | 3.249 | 3.122 | 6.499 | 244 | 50.7 |
 | ss_hot | build/w9_ss_hot | 1.313 | 3.004 | 2.941 | 6.008 | 244 | 47.7 |
 | ff_cold | build/w9_ff_cold | -0.562 | 3.740 | 3.673 | 7.481 | 249 | 46.8 |
 | ff_hot | build/w9_ff_hot | 0.150 | 3.566 | 3.426 | 7.133 | 226 | 40.2 |
 
-The CPU times were taken with three or four other ngspice runs on the machine. The amplifier's AC run adds about 0.5 s.
+The CPU times were taken with three or four other ngspice runs on the machine. The amplifier's AC run adds about 0.5 s. At tt the run takes 45 CPU-seconds, at the limit that the CI budget allows it. Most of the cost is the tightened charge tolerance (about 0.18 s a decision), which the window needs. Over the 42 mismatch runs the transient averaged 49 CPU-seconds, and one sample that needed extra edge passes took 79.
 
-With 20 fixed-seed mismatch samples at ss_cold (build/mm2_ss_cold), every sample measured, 2Vp ran from 4.58 to 10.50 mV and the smallest Vp was 2.10 mV, so no window closed. 13 of the 20 samples met the 8 mV stretch goal. The two comparators of one sample now agree within about 1 mV, and most of the spread is common to both: the trim holds Vp near 3.5 mV at 27 °C, but the replica's offset, although its mismatch draw is the same, moves with temperature.
+## Mismatch
+
+Twenty fixed-seed samples at each slow corner, schematic, every sample measured.
+
+| Corner | Run | 2Vp (mV) | Smallest Vp (mV) | Samples with 2Vp ≤ 8 mV | Vr trim (mV) |
+|---|---|---|---|---|---|
+| ss_cold | build/mm2_ss_cold | 4.58 to 10.50 | 2.10 (sample 17) | 13 of 20 | -12.75 to 14.69 |
+| ss_hot | build/mm2_ss_hot | 1.88 to 8.92 | 0.92 (sample 20) | 12 of 20 | -12.75 to 14.75 |
+
+No window closed, and every sample meets 2Vp ≤ 14 mV. The two comparators of one sample agree within about 1.5 mV, and most of the spread is common to both. The trim holds Vp near 3.5 mV at 27 °C, but the replica's offset, although its mismatch draw is the same at every temperature, moves with temperature. Sample 20 shows it most: Vp 5.25 and 4.65 mV at ss_cold, 0.94 and 0.92 mV at ss_hot, from one trim of 14.1 to 14.4 mV. A replica of lower offset (larger M, or larger input devices) would shrink this drift in proportion, and so would a trim at the corner's temperature, which the tester procedure does not make.
+
+An earlier bench revision with weaker skewed inverters (NMOS 1.5/0.15, PMOS 0.42/1) gave comparators of one sample Vp up to 2.6 times apart at ss_cold (build/mm_ss_cold). Their slow rising edges turned current mismatch into delay mismatch between the slices.
+
+## Crossed corners
+
+Run once from a scratch configuration (build/crossed.toml, not part of the project) that adds these corners to the locked ones. Schematic, nominal sample.
+
+| Corner | Run | Vr trim (mV) | Vp comparator 1 (mV) | Vp comparator 2 (mV) |
+|---|---|---|---|---|
+| ss, 1.98 V, -40 °C | build/x_ss_hv_cold | 2.000 | 4.204 | 4.118 |
+| ss, 1.98 V, 125 °C | build/x_ss_hv_hot | 2.000 | 3.566 | 3.624 |
+| ff, 1.62 V, -40 °C | build/x_ff_lv_cold | -0.750 | 3.139 | 3.044 |
+| ff, 1.62 V, 125 °C | build/x_ff_lv_hot | -0.656 | 2.726 | 2.923 |
+| tt, res high, cap low, -40 °C | build/x_tt_rhcl_cold | 1.313 | 3.887 | 3.553 |
+| tt, res high, cap low, 125 °C | build/x_tt_rhcl_hot | 1.313 | 3.079 | 3.056 |
+| tt, res low, cap high, -40 °C | build/x_tt_rlch_cold | 0.222 | 4.059 | 3.794 |
+| tt, res low, cap high, 125 °C | build/x_tt_rlch_hot | -0.094 | 3.136 | 2.994 |
+
+## Planted fault
+
+With tests/faults/swapped_flags.patch applied to a copy (build/faultcopy), the bench at tt exits with "Vr = 30 mV does not open the window to the target" and prints no vp_mv (build/faultcopy/build/fault_tt), so window_vp turns from met (build/w9_tt) to failed.
 
 ## Decision time
 
-doc/plots/decision_time.py runs the sub-ADC at tt, ss_cold and ff_hot with DC inputs, bisects the trip point of slice 2 and of the replica, and then times strobe to RDY from 0.1 to 100 mV above each trip point. It writes doc/plots/decision_time.png and keeps its runs and a table in build/decision_time. The delay stays logarithmic down to 0.1 mV at every corner, and the replica follows the slice within a few picoseconds except below 0.3 mV at ss_cold, where it is up to 14 ps slower.
+doc/plots/decision_time.py runs the sub-ADC at tt, ss_cold and ff_hot with DC inputs, bisects the trip point of slice 2 and of the replica, and then times strobe to RDY from 0.1 to 100 mV above each trip point. It writes doc/plots/decision_time.png and keeps its runs and a table in build/decision_time. The delay stays logarithmic down to 0.1 mV at every corner.
+
+| Input (mV) | tt slice / replica (ps) | ss_cold slice / replica (ps) | ff_hot slice / replica (ps) |
+|---|---|---|---|
+| 0.1 | 1062 / 1070 | 2255 / 2285 | 834 / 839 |
+| 1 | 927 / 932 | 1567 / 1579 | 733 / 736 |
+| 10 | 801 / 802 | 1231 / 1233 | 633 / 634 |
+| 100 | 699 / 700 | 1090 / 1090 | 544 / 545 |
+
+These come from the schematic with ideal DC sources and no mismatch (build/decision_time).
 
 ## Failures met
 
