@@ -30,25 +30,25 @@ XRSY Y CLK VDD VDD sky130_fd_pr__pfet_01v8 w={0.6*scale} l=0.15 ad={0.174*scale}
 * skewed input inverters, strong NMOS and long weak PMOS
 * The PMOS current sets the slow rising edge, so its mismatch turns into delay mismatch
 * between slices. Three times the minimum area and current reduce that share.
-XNA AI A VSS VSS sky130_fd_pr__nfet_01v8 w={4.5*scale} l=0.15 ad={1.305*scale} as={1.305*scale} pd={2*(4.5*scale+0.29)} ps={2*(4.5*scale+0.29)}
-XPA AI A VDD VDD sky130_fd_pr__pfet_01v8 w={1.26*scale} l=1 ad={0.3654*scale} as={0.3654*scale} pd={2*(1.26*scale+0.29)} ps={2*(1.26*scale+0.29)}
-XNB BI B VSS VSS sky130_fd_pr__nfet_01v8 w={4.5*scale} l=0.15 ad={1.305*scale} as={1.305*scale} pd={2*(4.5*scale+0.29)} ps={2*(4.5*scale+0.29)}
-XPB BI B VDD VDD sky130_fd_pr__pfet_01v8 w={1.26*scale} l=1 ad={0.3654*scale} as={0.3654*scale} pd={2*(1.26*scale+0.29)} ps={2*(1.26*scale+0.29)}
+XNA AI A VSS VSS sky130_fd_pr__nfet_01v8 w={4.5*scale} l=0.15 ad={1.305*scale} as={1.305*scale} pd={2*(4.5*scale+0.29)} ps={2*(4.5*scale+0.29)} $ trip 0.56 to 0.62 V with XPA
+XPA AI A VDD VDD sky130_fd_pr__pfet_01v8 w={1.26*scale} l=1 ad={0.3654*scale} as={0.3654*scale} pd={2*(1.26*scale+0.29)} ps={2*(1.26*scale+0.29)} $ weak pull-up sets the low trip point
+XNB BI B VSS VSS sky130_fd_pr__nfet_01v8 w={4.5*scale} l=0.15 ad={1.305*scale} as={1.305*scale} pd={2*(4.5*scale+0.29)} ps={2*(4.5*scale+0.29)} $ matches XNA
+XPB BI B VDD VDD sky130_fd_pr__pfet_01v8 w={1.26*scale} l=1 ad={0.3654*scale} as={0.3654*scale} pd={2*(1.26*scale+0.29)} ps={2*(1.26*scale+0.29)} $ matches XPA
 * NAND2 of the inverted inputs
 * It only switches in reset, so minimum width keeps AI and BI light.
-XNN1 NB AI NS VSS sky130_fd_pr__nfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
-XNN2 NS BI VSS VSS sky130_fd_pr__nfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
-XPN1 NB AI VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
-XPN2 NB BI VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
+XNN1 NB AI NS VSS sky130_fd_pr__nfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)} $ minimum, switches only in reset
+XNN2 NS BI VSS VSS sky130_fd_pr__nfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)} $ minimum, switches only in reset
+XPN1 NB AI VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)} $ minimum, switches only in reset
+XPN2 NB BI VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)} $ minimum, switches only in reset
 * OAI21, XN = not((AI or BI) and NB)
 * The PMOS stack runs in the reverse order of the NAND's, so AI and BI carry equal loads and
 * both decision directions reach RDY within a few picoseconds. The pull-ups act only in reset.
-XNO1 XN AI OS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
-XNO2 XN BI OS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
-XNO3 OS NB VSS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)}
-XPO1 XN BI OP VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
-XPO2 OP AI VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
-XPO3 XN NB VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)}
+XNO1 XN AI OS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)} $ pulls XN down at a decision
+XNO2 XN BI OS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)} $ matches XNO1
+XNO3 OS NB VSS VSS sky130_fd_pr__nfet_01v8 w={0.84*scale} l=0.15 ad={0.2436*scale} as={0.2436*scale} pd={2*(0.84*scale+0.29)} ps={2*(0.84*scale+0.29)} $ in series with XNO1 or XNO2
+XPO1 XN BI OP VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)} $ minimum, acts only in reset
+XPO2 OP AI VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)} $ minimum, acts only in reset
+XPO3 XN NB VDD VDD sky130_fd_pr__pfet_01v8 w={0.42*scale} l=0.15 ad={0.1218*scale} as={0.1218*scale} pd={2*(0.42*scale+0.29)} ps={2*(0.42*scale+0.29)} $ minimum, acts only in reset
 * output inverter, rests low; kit inv_1 sizes for the arbiter input
 XNY Y XN VSS VSS sky130_fd_pr__nfet_01v8 w={0.65*scale} l=0.15 ad={0.1885*scale} as={0.1885*scale} pd={2*(0.65*scale+0.29)} ps={2*(0.65*scale+0.29)}
 XPY Y XN VDD VDD sky130_fd_pr__pfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*(1*scale+0.29)} ps={2*(1*scale+0.29)}
@@ -121,18 +121,18 @@ XFO VDD VSS FQB F pigmet_subadc_inv
 .ends pigmet_subadc_slice
 
 * threshold ladder, 1.6 kohm a segment against kickback on the taps
-XL1 VREFN T1 VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XL2 T1 T2 VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XL3 T2 TAP3 VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XL4 TAP3 T4 VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XL5 T4 TAP5 VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XL6 TAP5 T6 VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XL7 T6 T7 VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XL8 T7 VREFP VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XL1 VREFN T1 VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ 1.6 kohm, 47 uA
+XL2 T1 T2 VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ 1.6 kohm, 47 uA
+XL3 T2 TAP3 VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ 1.6 kohm, 47 uA
+XL4 TAP3 T4 VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ 1.6 kohm, 47 uA
+XL5 T4 TAP5 VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ 1.6 kohm, 47 uA
+XL6 TAP5 T6 VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ 1.6 kohm, 47 uA
+XL7 T6 T7 VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ 1.6 kohm, 47 uA
+XL8 T7 VREFP VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ 1.6 kohm, 47 uA
 
 * tap decoupling near the residue load, so the kickback of both pairs cancels
-XC3 TAP3 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XC5 TAP5 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XC3 TAP3 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XC5 TAP5 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 
 * comparators at -1/4 and +1/4
 XS1 VDD VSS RESP RESN TAP3 TAP5 STROBE RDYREF D1 F1 pigmet_subadc_slice
@@ -140,36 +140,36 @@ XS2 VDD VSS RESP RESN TAP5 TAP3 STROBE RDYREF D2 F2 pigmet_subadc_slice
 
 * replica reference pair, a ladder of its own
 * Its common mode stays off VCM, which is the MDAC's zero level, to keep the kickback there.
-XM1 VREFN M1 VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XM2 M1 M2 VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XM3 M2 REPREFM VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XM4 REPREFM M4 VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XM5 M4 REPREFP VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XM6 REPREFP M6 VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XM7 M6 M7 VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XM8 M7 VREFP VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XM1 VREFN M1 VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ same segment as the threshold ladder
+XM2 M1 M2 VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ same segment as the threshold ladder
+XM3 M2 REPREFM VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ same segment as the threshold ladder
+XM4 REPREFM M4 VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ same segment as the threshold ladder
+XM5 M4 REPREFP VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ same segment as the threshold ladder
+XM6 REPREFP M6 VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ same segment as the threshold ladder
+XM7 M6 M7 VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ same segment as the threshold ladder
+XM8 M7 VREFP VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ same segment as the threshold ladder
 
 * replica signal pair, a quarter of the way from VRP and VRN to the references
 * The pair then sits 75 mV either side of its common mode like a slice at its threshold,
 * with three quarters of VRP - VRN on top.
-XP1 VRP REPSIGP VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XP2 REPSIGP P2 VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XP3 P2 P3 VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XP4 P3 VREFP VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XN1 VRN REPSIGM VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XN2 REPSIGM N2 VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XN3 N2 N3 VSS sky130_fd_pr__res_high_po w=2.85 l=13
-XN4 N3 VREFN VSS sky130_fd_pr__res_high_po w=2.85 l=13
+XP1 VRP REPSIGP VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ same segment as the ladders, one of four
+XP2 REPSIGP P2 VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ same segment as the ladders, one of four
+XP3 P2 P3 VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ same segment as the ladders, one of four
+XP4 P3 VREFP VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ same segment as the ladders, one of four
+XN1 VRN REPSIGM VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ same segment as the ladders, one of four
+XN2 REPSIGM N2 VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ same segment as the ladders, one of four
+XN3 N2 N3 VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ same segment as the ladders, one of four
+XN4 N3 VREFN VSS sky130_fd_pr__res_high_po w=2.85 l=13 $ same segment as the ladders, one of four
 
 * replica decoupling, twice a tap's for two front ends
-XCRP1 REPSIGP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCRP2 REPSIGP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCRN1 REPSIGM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCRN2 REPSIGM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCFP1 REPREFP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCFP2 REPREFP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCFM1 REPREFM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCFM2 REPREFM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCRP1 REPSIGP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, one a front end
+XCRP2 REPSIGP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, one a front end
+XCRN1 REPSIGM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, one a front end
+XCRN2 REPSIGM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, one a front end
+XCFP1 REPREFP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, one a front end
+XCFP2 REPREFP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, one a front end
+XCFM1 REPREFM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, one a front end
+XCFM2 REPREFM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, one a front end
 
 * replica, two unit front ends joined node for node
 * Separate instances draw their mismatch separately; m=2 would share one draw.
