@@ -49,7 +49,7 @@ Twenty fixed-seed samples at each slow corner, schematic, every sample measured.
 | ss_cold | build/mm2_ss_cold | 4.58 to 10.50 | 2.10 (sample 17) | 13 of 20 | -12.75 to 14.69 |
 | ss_hot | build/mm2_ss_hot | 1.88 to 8.92 | 0.92 (sample 20) | 12 of 20 | -12.75 to 14.75 |
 
-No window closed, and every sample meets 2Vp ≤ 14 mV. The two comparators of one sample agree within about 1.5 mV, and most of the spread is common to both. The trim holds Vp near 3.5 mV at 27 °C, but the replica's offset, although its mismatch draw is the same at every temperature, moves with temperature. Sample 20 shows it most: Vp 5.25 and 4.65 mV at ss_cold, 0.94 and 0.92 mV at ss_hot, from one trim of 14.1 to 14.4 mV. A replica of lower offset (larger M, or larger input devices) would shrink this drift in proportion, and so would a trim at the corner's temperature, which the tester procedure does not make.
+No window closed, and every sample meets 2Vp ≤ 14 mV. The trimmed Vr spreads with a standard deviation of 8.9 mV at the pins, so the replica's offset is about 6.6 mV rms at its input. After the trim, the mean Vp of a sample is 3.54 ± 0.82 mV (mean ± standard deviation) at ss_cold and 3.11 ± 0.91 mV at ss_hot. The two comparators of one sample agree within about 1.5 mV, and most of the spread is common to both. The trim holds Vp near 3.5 mV at 27 °C, but the replica's offset, although its mismatch draw is the same at every temperature, moves with temperature. Sample 20 shows it most: Vp 5.25 and 4.65 mV at ss_cold, 0.94 and 0.92 mV at ss_hot, from one trim of 14.1 to 14.4 mV. A replica of lower offset (larger M, or larger input devices) would shrink this drift in proportion, and so would a trim at the corner's temperature, which the tester procedure does not make.
 
 An earlier bench revision with weaker skewed inverters (NMOS 1.5/0.15, PMOS 0.42/1) gave comparators of one sample Vp up to 2.6 times apart at ss_cold (build/mm_ss_cold). Their slow rising edges turned current mismatch into delay mismatch between the slices.
 
