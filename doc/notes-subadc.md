@@ -14,7 +14,7 @@ Each quantizer slice is a StrongARM comparator with a signal pair on the residue
 | pigmet_subadc_slice | Front end, d latch, NAND arbiter gated by STROBE, f latch |
 | pigmet_subadc | Ladder, tap decoupling, two slices, the replica's input networks and decoupling, two replica front ends |
 
-The skewed inverters (NMOS 4.5/0.15, PMOS 1.26/1) trip at 0.56 to 0.62 V (tt 0.60, ss_cold 0.56, ff_cold 0.62, ff_hot 0.57), below the metastable common mode of the comparator outputs, which is 0.73 V at ss_cold and 0.81 to 0.98 V elsewhere (build/scratch/meta_*.sp and build/scratch/trip_s3_*.sp, schematic, no mismatch). The NAND and the OAI pull-ups switch only in reset and are minimum width, and the OAI's PMOS stack runs in the reverse order of the NAND's, so AI and BI carry equal loads. A decision reaches RDY within 2 to 9 ps of the same time whichever output falls (build/scratch/xtry3.py, ±3.5 mV about the trip point at tt, ss_cold and ff_hot).
+The skewed inverters (NMOS 4.5/0.15, PMOS 1.26/1) trip at 0.55 to 0.62 V (tt 0.60, ss_cold 0.56, ss_hot 0.55, ff_cold 0.62, ff_hot 0.57), below the level at which both comparator outputs hang when the input is balanced, 0.72 to 0.74 V at ss_cold and 0.81 to 0.98 V at the other corners (build/scratch/meta_*.sp, schematic, no mismatch, read 0.5 and 1 ns after the strobe). The NAND and the OAI pull-ups switch only in reset and are minimum width, and the OAI's PMOS stack runs in the reverse order of the NAND's, so AI and BI carry equal loads. A decision reaches RDY within 9 ps of the same time whichever output falls (build/scratch/xtry3.py, ±3.5 mV about the trip point at tt, ss_cold and ff_hot).
 
 The replica's signal pair is taken a quarter of the way from VRP and VRN to VREFP and VREFN, so it sits 75 mV either side of 0.8 V like a slice at its threshold and sees three quarters of VRP − VRN on top. Its reference pair comes from a ladder of its own (taps 3 and 5), so its common mode never touches VCM. Each replica input has twice a tap's MIM decoupling.
 
@@ -22,7 +22,7 @@ The replica's signal pair is taken a quarter of the way from VRP and VRN to VREF
 
 The window bench is a command bench. It first measures the differential output impedance of the real amplifier and MDAC held in phase 1 (C2 holding the residue in feedback, C1 sampling the output) by an AC run, fits it with R0 in parallel with a capacitor and four series RC branches, and drives the sub-ADC's residue inputs through that network. Then, inside one ngspice run, it trims Vr at 27 °C and 1.62 V from flag counts and measures both windows at the corner's own temperature and supply.
 
-The trim reads the flags at 3.5 mV either side of both trip points. Because the replica's delay depends on the size of its input, the flag count is V-shaped in Vr, so the search comes down from Vr = +40 mV in 8 mV steps and then bisects and interpolates on the upper branch. A temperature change inside one run was checked against a separate run at the other temperature with the same seed: the drain currents of two mismatched devices agreed to all printed digits at 27 °C and 125 °C, before and after an alterparam and reset (build/scratch/tempchk.sp).
+The trip points are found by a 6 mV staircase over ±48 mV and four bisection steps, the last three by a majority of three decisions. The trim then reads the flags at 3.5 mV either side of both trip points. Because the replica's delay depends on the size of its input, the flag count is V-shaped in Vr, so the search comes down from Vr = +30 mV in 6 mV steps, counts a mixed step again with more decisions, and then bisects and interpolates on the upper branch. At the corner a survey at 1.5 mV pitch over ±9 mV finds each window (extended once where a window reaches its end), and passes of nine levels at 0.25 mV pitch, two decisions each, go across each edge until the fit is precise enough, at most five times. The first decision of each transient only settles the bench and is not used. A temperature change inside one run was checked against a separate run at the other temperature with the same seed: the drain currents of two mismatched devices agreed to all printed digits at 27 °C and 125 °C, before and after an alterparam and reset (build/scratch/tempchk.sp).
 
 The window fit is a maximum-likelihood fit of a rectangle blurred by Gaussian noise to the flag counts. It fails when it does not converge, when its covariance is not finite, when the fitted noise is below a quarter of the level pitch (the edges are then not located), or when the standard error of Vp exceeds a tenth of Vp.
 
