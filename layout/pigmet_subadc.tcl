@@ -282,3 +282,246 @@ draw_nand pm_nand [w nand XNA] [w nand XPA]
 draw_nand pm_xnor_nand [w xnor XNN1] [w xnor XPN1]
 draw_nor pm_nor [w nor XNA] [w nor XPA]
 draw_oai pm_xnor_oai
+
+# ---------------------------------------------------------------------------
+# StrongARM
+# From the bottom: VDD rail, reset and latch PMOS, the cross-coupling gap, latch NMOS,
+# the X and Y tracks, the four input tracks, the input quad, the TAIL bar, the tail
+# and the VSS rail. The quad is one row of split units in the order
+# SIGP REFM SIGM REFP REFP SIGM REFM SIGP between two dummies tied to VSS, every unit
+# with its source on the left, so X and Y see the same neighbours and the same current direction.
+
+# vertical substrate tap strap on metal1
+proc ptap_v {x y1 y2} {
+    rect psd [expr {$x-0.14}] $y1 [expr {$x+0.14}] $y2
+    rect psc [expr {$x-0.085}] [expr {$y1+0.15}] [expr {$x+0.085}] [expr {$y2-0.45}]
+    rect locali [expr {$x-0.085}] [expr {$y1+0.05}] [expr {$x+0.085}] [expr {$y2-0.35}]
+    rect viali [expr {$x-0.085}] [expr {$y1+0.15}] [expr {$x+0.085}] [expr {$y2-0.45}]
+    rect metal1 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
+}
+
+proc draw_strongarm {name} {
+    global nfet pfet lvt pin
+    cell_begin $name
+    set width 18.5
+    set xc 9.0
+    set top 19.5
+
+    # rails and taps
+    rect metal1 0 0 $width 0.4
+    rect nwell 0 -0.25 $width 2.85
+    rect nsd 0.2 0.06 [expr {$width-0.2}] 0.34
+    rect nsc 0.35 0.115 [expr {$width-0.35}] 0.285
+    rect locali 0.2 0.1 [expr {$width-0.2}] 0.3
+    rect viali 0.35 0.115 [expr {$width-0.35}] 0.285
+    rect metal1 0 [expr {$top-0.4}] $width $top
+    rect psd 0.2 [expr {$top-0.34}] [expr {$width-0.2}] [expr {$top-0.06}]
+    rect psc 0.35 [expr {$top-0.285}] [expr {$width-0.35}] [expr {$top-0.115}]
+    rect locali 0.2 [expr {$top-0.3}] [expr {$width-0.2}] [expr {$top-0.1}]
+    rect viali 0.35 [expr {$top-0.285}] [expr {$width-0.35}] [expr {$top-0.115}]
+    ptap_v [expr {$xc-7.0}] 3.3 [expr {$top-0.2}]
+    ptap_v [expr {$xc+7.0}] 3.3 [expr {$top-0.2}]
+
+    # latch, gates in the gap: OUTB at 3.1 on the left, OUTA at 3.8 on the right
+    set wl [w strongarm XNLA]
+    set wpl [w strongarm XPLA]
+    set c1 [expr {$xc-0.75}]
+    set c2 [expr {$xc+0.75}]
+    foreach c [list $c1 $c2] {
+        fet $nfet $wl 0.15 $c [expr {4.4+$wl/2}]
+        fet $pfet $wpl 0.15 $c [expr {2.4-$wpl/2}]
+        rect poly [expr {$c-0.075}] 2.4 [expr {$c+0.075}] 4.4
+    }
+    rect poly [expr {$c1-0.5}] 2.97 $c1 3.23
+    gpad [expr {$c1-0.5}] 3.1
+    rect poly $c2 3.67 [expr {$c2+0.5}] 3.93
+    gpad [expr {$c2+0.5}] 3.8
+    set outa [expr {$c1+0.22}]
+    set outb [expr {$c2-0.22}]
+    vw metal1 $outa 2.2 4.6
+    vw metal1 $outb 2.2 4.6
+    via1 $outb 3.1
+    via1 [expr {$c1-0.5}] 3.1
+    hw metal2 3.1 [expr {$c1-0.5}] $outb 0.3
+    via1 $outa 3.8
+    via1 [expr {$c2+0.5}] 3.8
+    hw metal2 3.8 $outa [expr {$c2+0.5}] 0.3
+    vw metal1 [expr {$c1-0.22}] 0.2 [expr {2.6-$wpl}]
+    vw metal1 [expr {$c2+0.22}] 0.2 [expr {2.6-$wpl}]
+
+    # resets on CLK, drains to OUTA, OUTB, X and Y
+    set wr [w strongarm XRSA]
+    foreach {dx net} {-3.75 X -2.25 OUTA 2.25 OUTB 3.75 Y} {
+        set c [expr {$xc+$dx}]
+        set side [expr {$dx < 0 ? 1 : -1}]
+        fet $pfet $wr 0.15 $c [expr {2.4-$wr/2}]
+        rect poly [expr {$c-0.075}] 2.4 [expr {$c+0.075}] 3.1
+        gpad $c 3.1
+        vw metal1 $c 3.1 4.9
+        via1 $c 4.9
+        vw metal1 [expr {$c-0.22*$side}] 0.2 [expr {2.6-$wr}]
+        set drain [expr {$c+0.22*$side}]
+        via1 $drain 2.1
+        switch $net {
+            OUTA {via1 $outa 2.1; hw metal2 2.1 $drain $outa 0.3}
+            OUTB {via1 $outb 2.1; hw metal2 2.1 $outb $drain 0.3}
+            X {via2 $drain 2.1; vw metal3 $drain 2.1 7.1 0.3; via2 $drain 7.1}
+            Y {via2 $drain 2.1; vw metal3 $drain 2.1 6.5 0.3; via2 $drain 6.5}
+        }
+    }
+    hw metal2 4.9 0.5 [expr {$xc+3.75}] 0.3
+
+    # latch sources to X and Y
+    vw metal1 [expr {$c1-0.22}] [expr {4.6}] 7.1
+    via1 [expr {$c1-0.22}] 7.1
+    vw metal1 [expr {$c2+0.22}] [expr {4.6}] 6.5
+    via1 [expr {$c2+0.22}] 6.5
+
+    # input quad
+    set wq [expr {[w strongarm XSIGP]/2.0}]
+    set lq [l strongarm XSIGP]
+    set yq 10.55
+    set tracks {SIGP 7.7 REFM 8.3 SIGM 8.9 REFP 9.5}
+    set order {DUMMY SIGP REFM SIGM REFP REFP SIGM REFM SIGP DUMMY}
+    for {set k 0} {$k < 10} {incr k} {
+        set c [expr {$xc + ($k-4.5)*1.3}]
+        set input [lindex $order $k]
+        fet $lvt $wq $lq $c [expr {$yq+$wq/2}]
+        rect poly [expr {$c-$lq/2}] 10.1 [expr {$c+$lq/2}] $yq
+        gpad [expr {$c-0.15}] 10.1
+        set left [expr {$c-$lq/2-0.145}]
+        set right [expr {$c+$lq/2+0.145}]
+        if {$input eq "DUMMY"} {
+            vw metal1 $left 10.0 [expr {$yq+0.3}]
+            hw metal1 10.1 $left [expr {$c-0.15}]
+            rect metal1 [expr {$left-0.115}] [expr {$yq+$wq-0.3}] [expr {$right+0.115}] [expr {$top-0.2}]
+            continue
+        }
+        set gate [dict get $tracks $input]
+        vw metal1 [expr {$c-0.15}] $gate 10.1
+        via1 [expr {$c-0.15}] $gate
+        set drain [expr {$input in {SIGP REFM} ? 7.1 : 6.5}]
+        vw metal1 $right $drain [expr {$yq+0.3}]
+        via1 $right $drain
+        vw metal1 $left [expr {$yq+$wq-0.3}] 13.65
+    }
+    set first [expr {$xc-3.5*1.3}]
+    set last [expr {$xc+3.5*1.3}]
+    hw metal1 13.5 [expr {$first-$lq/2-0.26}] [expr {$last-$lq/2-0.03}] 0.3
+    hw metal2 7.1 [expr {$first+$lq/2+0.145}] [expr {$last+$lq/2+0.145}] 0.3
+    hw metal2 6.5 [expr {$xc-1.5*1.3+$lq/2+0.145}] [expr {$xc+3.53}] 0.3
+
+    # input tracks out to the right edge, up to the top
+    set x 15.8
+    foreach input {SIGP REFM SIGM REFP} {
+        set y [dict get $tracks $input]
+        hw metal2 $y [expr {$first-0.15}] $x 0.3
+        via2 $x $y
+        vw metal3 $x $y $top 0.3
+        dict set pins $input [list $x $top]
+        set x [expr {$x+0.75}]
+    }
+
+    # tail and its gate on CLK
+    set wt [w strongarm XTAIL]
+    fet $nfet $wt 0.15 $xc [expr {14.1+$wt/2}]
+    vw metal1 [expr {$xc+0.22}] 13.35 14.3
+    vw metal1 [expr {$xc-0.22}] [expr {13.9+$wt}] [expr {$top-0.2}]
+    rect poly [expr {$xc-0.075}] [expr {14.1+$wt}] [expr {$xc+0.075}] [expr {14.55+$wt}]
+    rect poly $xc [expr {14.42+$wt}] [expr {$xc+0.5}] [expr {14.68+$wt}]
+    gpad [expr {$xc+0.5}] [expr {14.55+$wt}]
+    via1 [expr {$xc+0.5}] [expr {14.55+$wt}]
+    hw metal2 [expr {14.55+$wt}] 0.5 [expr {$xc+0.5}] 0.3
+    via2 0.5 [expr {14.55+$wt}]
+    via2 0.5 4.9
+    vw metal3 0.5 -0.5 [expr {14.55+$wt}] 0.3
+
+    # outputs down through the VDD rail
+    vw metal2 $outa -0.5 2.1 0.3
+    vw metal2 $outb -0.5 2.1 0.3
+    cell_end $name
+    set pin($name) [dict merge $pins [dict create OUTA [list $outa 0] OUTB [list $outb 0] CLK {0.5 0} \
+        width $width height $top]]
+}
+draw_strongarm pm_strongarm
+
+# ---------------------------------------------------------------------------
+# Channel wiring
+# A gate's pin rises in metal2 from its via1 to a metal3 track above the gate row.
+
+proc gate {cell x {y 0}} {
+    global pin
+    place $cell $x $y
+    set result [dict create]
+    dict for {key value} $pin($cell) {
+        if {$key in {width height}} continue
+        dict set result $key [list [expr {[lindex $value 0]+$x}] [expr {[lindex $value 1]+$y}]]
+    }
+    return $result
+}
+proc drop {point y} {
+    lassign $point x from
+    vw metal2 $x $from $y 0.2
+    via2 $x $y
+}
+proc track {y x1 x2} {hw metal3 $y $x1 $x2 0.3}
+proc stack {x y} {via1 $x $y; via2 $x $y; via3 $x $y; square metal3 $x $y 0.5}
+
+# ---------------------------------------------------------------------------
+# Front end: comparator over its gate row
+# OUTA, OUTB, RDY, SETD, CLRD and STROBE run the whole width of the cell, so two
+# front ends placed edge to edge are joined node for node.
+
+set frontTracks {AI 6.6 BI 7.3 NB 8.0 XN 8.7 OUTA 9.4 OUTB 10.1 RDY 10.8 SETD 11.5 CLRD 12.2 STROBE 12.9}
+set ySA 13.6
+
+proc draw_front {name} {
+    global pin frontTracks ySA
+    cell_begin $name
+    set x 0.5
+    foreach {key cell} {xia pm_inv ska pm_xnor_skew skb pm_xnor_skew nand pm_xnor_nand oai pm_xnor_oai
+            out pm_xnor_out xib pm_inv} {
+        set p($key) [gate $cell $x]
+        set x [expr {$x + [dict get $pin($cell) width]}]
+    }
+    set width [expr {$x + 0.5}]
+    set xSA [expr {($width - [dict get $pin(pm_strongarm) width]) / 2}]
+    set p(sa) [gate pm_strongarm $xSA $ySA]
+    set sa $p(sa)
+
+    # ready detector inside
+    set t $frontTracks
+    track [dict get $t AI] [lindex [dict get $p(ska) Y] 0] [lindex [dict get $p(oai) AI] 0]
+    foreach point [list [dict get $p(ska) Y] [dict get $p(nand) A] [dict get $p(oai) AI]] {drop $point [dict get $t AI]}
+    track [dict get $t BI] [lindex [dict get $p(skb) Y] 0] [lindex [dict get $p(oai) BI] 0]
+    foreach point [list [dict get $p(skb) Y] [dict get $p(nand) B] [dict get $p(oai) BI]] {drop $point [dict get $t BI]}
+    track [dict get $t NB] [lindex [dict get $p(nand) Y] 0] [lindex [dict get $p(oai) NB] 0]
+    foreach point [list [dict get $p(nand) Y] [dict get $p(oai) NB]] {drop $point [dict get $t NB]}
+    track [dict get $t XN] [lindex [dict get $p(oai) Y] 0] [lindex [dict get $p(out) A] 0]
+    foreach point [list [dict get $p(oai) Y] [dict get $p(out) A]] {drop $point [dict get $t XN]}
+
+    # comparator outputs, ready, set and clear across the whole cell
+    foreach net {OUTA OUTB RDY SETD CLRD STROBE} {track [dict get $t $net] 0 $width}
+    foreach point [list [dict get $p(xia) A] [dict get $p(ska) A] [dict get $sa OUTA]] {drop $point [dict get $t OUTA]}
+    foreach point [list [dict get $p(skb) A] [dict get $p(xib) A] [dict get $sa OUTB]] {drop $point [dict get $t OUTB]}
+    drop [dict get $p(out) Y] [dict get $t RDY]
+    drop [dict get $p(xia) Y] [dict get $t SETD]
+    drop [dict get $p(xib) Y] [dict get $t CLRD]
+    vw metal3 [lindex [dict get $sa CLK] 0] [dict get $t STROBE] $ySA 0.3
+
+    # supplies: VDD straps on metal1 at both edges, VSS on metal4 at the left
+    rect metal1 0 0 $width 0.4
+    rect metal1 0 5.6 $width 6.0
+    rect metal1 0 $ySA $width [expr {$ySA+0.4}]
+    vw metal1 0.2 5.6 [expr {$ySA+0.4}] 0.4
+    vw metal1 [expr {$width-0.2}] 5.6 [expr {$ySA+0.4}] 0.4
+    set top [expr {$ySA + [dict get $pin(pm_strongarm) height]}]
+    stack [expr {$xSA+1.1}] 0.2
+    stack [expr {$xSA+1.1}] [expr {$top-0.2}]
+    vw metal4 [expr {$xSA+1.1}] 0.2 [expr {$top-0.2}] 0.6
+
+    cell_end $name
+    set pin($name) [dict create width $width height $top \
+        SIGP [dict get $sa SIGP] SIGM [dict get $sa SIGM] REFP [dict get $sa REFP] REFM [dict get $sa REFM]]
+}
+draw_front pm_front
