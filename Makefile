@@ -6,7 +6,7 @@ RTL := rtl/pigmet_cosim.sv rtl/pigmet_sequencer.sv
 DEMO_INPUTS ?= -0.45,-0.1515,-0.02,0.1515,0.31,0.52
 WIDE_STEPS ?= 20
 
-.PHONY: all cosim test pytest signoff sweep-wide lock clean
+.PHONY: all cosim layout test pytest signoff sweep-wide lock clean
 
 DEMO_LOG := build/signoff/demo/spec/convert/tt/command.log
 
@@ -30,10 +30,20 @@ $(COSIM): $(RTL)
 	test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
+# Draw the sub-ADC with Magic from the kit's device generators
+layout: build/layout/pigmet_subadc.gds
+
+build/layout/pigmet_subadc.gds: layout/pigmet_subadc.tcl cells/pigmet_subadc.spice
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pigmet_subadc.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1
+	@grep "^layout:" build/layout/magic.log
+	@grep -q "^layout: wrote" build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
+
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: cosim
+signoff: cosim layout
 	@echo "pending rows:" && cat signoff/pending
 	signoff run signoff/pigmet.toml
 

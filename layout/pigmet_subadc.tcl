@@ -43,10 +43,13 @@ proc gpad {x y} {
 proc read_sizes {path} {
     global sizes
     set handle [open $path]
-    set cell ""
+    set stack {}
     foreach line [split [read $handle] "\n"] {
         set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt"} {set cell [lindex $words 1]; continue}
+        set key [string tolower [lindex $words 0]]
+        if {$key eq ".subckt"} {lappend stack [lindex $words 1]; continue}
+        if {$key eq ".ends"} {set stack [lrange $stack 0 end-1]; continue}
+        set cell [lindex $stack end]
         if {![string match X* [lindex $words 0]]} continue
         set w ""
         set l ""
@@ -60,8 +63,13 @@ proc read_sizes {path} {
     close $handle
 }
 read_sizes $root/cells/pigmet_subadc.spice
-proc w {cell device} {global sizes; lindex $sizes(pigmet_subadc_$cell.$device) 0}
-proc l {cell device} {global sizes; lindex $sizes(pigmet_subadc_$cell.$device) 1}
+proc size {cell device} {
+    global sizes
+    set subckt [string trimright pigmet_subadc_$cell _]
+    return $sizes($subckt.$device)
+}
+proc w {cell device} {lindex [size $cell $device] 0}
+proc l {cell device} {lindex [size $cell $device] 1}
 
 # Kit generators
 # A device cell is drawn once per model and size, with no gate contact, so its channel
@@ -525,3 +533,254 @@ proc draw_front {name} {
         SIGP [dict get $sa SIGP] SIGM [dict get $sa SIGM] REFP [dict get $sa REFP] REFM [dict get $sa REFM]]
 }
 draw_front pm_front
+
+# ---------------------------------------------------------------------------
+# Quantizer slice: front end, then the hold latches, the arbiter and the flag latches
+# in one gate row to its right
+
+proc draw_slice {name} {
+    global pin frontTracks
+    cell_begin $name
+    place pm_front 0 0
+    set front [dict get $pin(pm_front) width]
+    set top [dict get $pin(pm_front) height]
+    set x [expr {$front + 0.6}]
+    foreach {key cell} {ds pm_nor dr pm_nor do pm_inv arm pm_nand arr pm_nand stb pm_inv ig pm_nor igr pm_nor
+            fs pm_nor fr pm_nor fo pm_inv} {
+        set p($key) [gate $cell $x]
+        set x [expr {$x + [dict get $pin($cell) width]}]
+    }
+    set width [expr {$x + 0.5}]
+    rect metal1 $front 0 $width 0.4
+    rect metal1 $front 5.6 $width 6.0
+    rect nwell [expr {$front-0.5}] 3.55 [expr {$front+0.6}] 6.25
+
+    # front end outputs and the strobe carried on from the front end's tracks
+    set t $frontTracks
+    foreach {net key port} {CLRD ds A SETD dr A RDY arm A STROBE stb A} {
+        set point [dict get $p($key) $port]
+        track [dict get $t $net] $front [lindex $point 0]
+        drop $point [dict get $t $net]
+    }
+    track [dict get $t STROBE] $front $width
+
+    # nets of the row, each a track and its pins
+    foreach {y pins} {
+        6.6 {ds Y dr B}
+        7.3 {dr Y ds B do A}
+        6.6 {arm Y arr B ig A}
+        7.3 {arr Y arm B igr A}
+        8.0 {stb Y ig B igr B}
+        6.6 {ig Y fs A}
+        7.3 {igr Y fr A}
+        6.6 {fs Y fr B}
+        8.0 {fr Y fs B fo A}
+    } {
+        set points {}
+        foreach {key port} $pins {lappend points [dict get $p($key) $port]}
+        set xs [lmap point $points {lindex $point 0}]
+        track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        foreach point $points {drop $point $y}
+    }
+
+    # outputs and the replica's ready rise to the top edge
+    foreach {net key port} {D do Y F fo Y RDYREF arr A} {
+        set point [dict get $p($key) $port]
+        vw metal2 [lindex $point 0] [lindex $point 1] $top 0.2
+        dict set pins $net [list [lindex $point 0] $top]
+    }
+    cell_end $name
+    set pin($name) [dict merge $pin(pm_front) $pins [dict create width $width]]
+}
+draw_slice pm_slice
+
+# ---------------------------------------------------------------------------
+# Top: two slices with the replica's two front ends between them, all in one
+# orientation on one STROBE track, the input buses above them, then the resistor
+# networks and the decoupling capacitors
+
+proc label_port {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+# via3 onto a bus from a metal3 riser
+proc tobus {x y1 y2} {vw metal3 $x $y1 $y2 0.3; via3 $x $y2}
+
+cell_begin pigmet_subadc
+set front [dict get $pin(pm_front) width]
+set slice [dict get $pin(pm_slice) width]
+set height [dict get $pin(pm_front) height]
+set xS1 0
+set xRA [expr {$slice + 1.0}]
+set xRB [expr {$xRA + $front}]
+set xS2 [expr {$xRB + $front + 1.0}]
+set width [expr {$xS2 + $slice}]
+place pm_slice $xS1 0
+place pm_front $xRA 0
+place pm_front $xRB 0
+place pm_slice $xS2 0
+
+# rails, wells and the strobe across the gaps
+foreach {x1 x2} [list $slice $xRA [expr {$xRB+$front}] $xS2] {
+    rect metal1 $x1 0 $x2 0.4
+    rect metal1 $x1 5.6 $x2 6.0
+    hw metal3 [dict get $frontTracks STROBE] $x1 $x2 0.3
+}
+rect nwell [expr {$xRB-0.5}] 3.55 [expr {$xRB+0.5}] 6.25
+rect nwell [expr {$xRB-0.4}] [expr {$ySA-0.25}] [expr {$xRB+0.4}] [expr {$ySA+2.85}]
+
+# input buses on metal4
+set bus {RDYREF 35.0 RESP 36.0 RESN 37.0 TAP3 38.0 TAP5 39.0 REPSIGP 40.0 REPSIGM 41.0 REPREFP 42.0 REPREFM 43.0}
+set busTop 44.2
+dict for {net y} $bus {set reach($net) {}}
+proc reach {net x} {global reach; lappend reach($net) $x}
+
+# comparator inputs
+foreach {x1 sigp sigm refp refm} [list $xS1 RESP RESN TAP3 TAP5 $xRA REPSIGP REPSIGM REPREFP REPREFM \
+        $xRB REPSIGP REPSIGM REPREFP REPREFM $xS2 RESP RESN TAP5 TAP3] {
+    foreach {port net} [list SIGP $sigp SIGM $sigm REFP $refp REFM $refm] {
+        set x [expr {$x1 + [lindex [dict get $pin(pm_front) $port] 0]}]
+        tobus $x $height [dict get $bus $net]
+        reach $net $x
+    }
+}
+
+# replica ready from the join of the two front ends, slices' ready inputs
+set x $xRB
+via3 $x [dict get $frontTracks RDY]
+vw metal4 $x [dict get $frontTracks RDY] [expr {$height+0.5}] 0.42
+via3 $x [expr {$height+0.5}]
+tobus $x [expr {$height+0.5}] [dict get $bus RDYREF]
+reach RDYREF $x
+foreach x1 [list $xS1 $xS2] {
+    set x [expr {$x1 + [lindex [dict get $pin(pm_slice) RDYREF] 0]}]
+    via2 $x $height
+    tobus $x $height [dict get $bus RDYREF]
+    reach RDYREF $x
+}
+
+# resistor networks: serpentine chains, taps at the bottom, ends at the top
+set pitch 4.5
+set rx0 30.0
+set yR 53.6
+set res [device sky130_fd_pr__res_high_po_2p85 [w "" XL1] [l "" XL1]]
+set chains {
+    0 8 {2 TAP3 4 TAP5} {VREFN VREFP}
+    8 8 {2 REPREFM 4 REPREFP} {VREFN VREFP}
+    16 4 {0 REPSIGP} {VRP VREFP}
+    20 4 {0 REPSIGM} {VRN VREFN}
+}
+set head 7.5
+foreach {k0 n taps ends} $chains {
+    for {set i 0} {$i < $n} {incr i} {
+        place $res [expr {$rx0 + ($k0+$i)*$pitch}] $yR
+    }
+    for {set i 0} {$i < $n-1} {incr i} {
+        set x1 [expr {$rx0 + ($k0+$i)*$pitch}]
+        set y [expr {$i % 2 == 0 ? $yR-$head : $yR+$head}]
+        hw metal1 $y $x1 [expr {$x1+$pitch}] 0.8
+    }
+    foreach {i net} $taps {
+        set x [expr {$rx0 + ($k0+$i+0.5)*$pitch}]
+        via1 $x [expr {$yR-$head}]
+        via2 $x [expr {$yR-$head}]
+        tobus $x [expr {$yR-$head}] [dict get $bus $net]
+        reach $net $x
+    }
+    set endX([lindex $ends 0],$k0) [expr {$rx0 + $k0*$pitch}]
+    set endX([lindex $ends 1],$k0) [expr {$rx0 + ($k0+$n-1)*$pitch}]
+}
+set rowEnd [expr {$rx0 + 23*$pitch}]
+set yTop [expr {$yR+$head}]
+foreach {net y} [list VREFN [expr {$yR+10.0}] VREFP [expr {$yR+11.0}]] {
+    set xs {}
+    foreach key [array names endX $net,*] {
+        set x $endX($key)
+        vw metal1 $x $yTop $y 0.4
+        via1 $x $y
+        lappend xs $x
+    }
+    hw metal2 $y [expr {[tcl::mathfunc::min {*}$xs]-0.5}] [expr {[tcl::mathfunc::max {*}$xs]+0.5}] 0.4
+    set portY($net) $y
+    set portX($net) [expr {[tcl::mathfunc::min {*}$xs]-0.5}]
+}
+
+# decoupling capacitors, two rows of five
+# Lower caps drop straight to the bus region; upper caps come down through the gaps
+# between the lower caps.
+set cap [device sky130_fd_pr__cap_mim_m3_1 [w "" XC3] [l "" XC3]]
+set cx0 24.0
+set capPitch 25.86
+set yC1 77.0
+set yC2 [expr {$yC1 + 25.4}]
+set lower {TAP3 TAP5 REPSIGP REPSIGM REPREFP}
+set upper {REPSIGP REPSIGM REPREFP REPREFM REPREFM}
+for {set j 0} {$j < 5} {incr j} {
+    set xc [expr {$cx0 + 11.93 + $j*$capPitch}]
+    place $cap $xc $yC1
+    place $cap $xc $yC2
+    set net [lindex $lower $j]
+    set x [expr {$xc-5.0}]
+    vw metal4 $x $busTop [expr {$yC1-10.0}] 1.0
+    via3 $x $busTop
+    tobus $x $busTop [dict get $bus $net]
+    reach $net $x
+    set net [lindex $upper $j]
+    set x [expr {$xc+12.93}]
+    set yGap [expr {$yC1+12.7}]
+    vw metal4 [expr {$xc-5.0}] $yGap [expr {$yC2-10.0}] 1.0
+    hw metal4 $yGap [expr {$xc-5.5}] [expr {$x+0.5}] 1.0
+    vw metal4 $x $busTop [expr {$yGap+0.5}] 1.0
+    via3 $x $busTop
+    tobus $x $busTop [dict get $bus $net]
+    reach $net $x
+    rect metal3 [expr {$xc-2}] [expr {$yC1+11.0}] [expr {$xc+2}] [expr {$yC2-11.0}]
+    if {$j < 4} {rect metal3 [expr {$xc+11.5}] [expr {$yC1-5}] [expr {$xc+14.4}] [expr {$yC1+5}]}
+}
+
+# bottom plates to VSS on the replica's and the second slice's comparator rails
+foreach x [list [expr {$xRA+5.0}] [expr {$xS2+11.0}]] {
+    via1 $x [expr {$height-0.2}]
+    via2 $x [expr {$height-0.2}]
+    vw metal3 $x [expr {$height-0.2}] [expr {$yC1-10.0}] 0.6
+}
+
+# buses as long as their taps
+dict for {net y} $bus {
+    set xs $reach($net)
+    hw metal4 $y [expr {[tcl::mathfunc::min {*}$xs]-0.5}] [expr {[tcl::mathfunc::max {*}$xs]+0.5}] 0.5
+    set portX($net) [expr {[tcl::mathfunc::min {*}$xs]-0.5}]
+    set portY($net) $y
+}
+
+# ports in the schematic's order
+set x1 [expr {$slice + 0.1}]
+set x2 [expr {$xRA - 0.1}]
+label_port VDD metal1 $x1 5.6 $x2 6.0
+label_port VSS metal1 $x1 0 $x2 0.4
+foreach net {RESP RESN} {
+    label_port $net metal4 $portX($net) [expr {$portY($net)-0.25}] [expr {$portX($net)+0.5}] [expr {$portY($net)+0.25}]
+}
+foreach net {VREFP VREFN} {
+    label_port $net metal2 $portX($net) [expr {$portY($net)-0.2}] [expr {$portX($net)+0.4}] [expr {$portY($net)+0.2}]
+}
+label_port VCM metal2 [expr {$rx0-3.0}] [expr {$yR+12.0}] [expr {$rx0-2.0}] [expr {$yR+12.4}]
+foreach {net k} {VRP 16 VRN 20} {
+    set x [expr {$rx0 + $k*$pitch}]
+    label_port $net metal1 [expr {$x-0.5}] [expr {$yTop}] [expr {$x+0.5}] [expr {$yTop+0.8}]
+}
+set yS [dict get $frontTracks STROBE]
+label_port STROBE metal3 $slice [expr {$yS-0.15}] $xRA [expr {$yS+0.15}]
+foreach {net x1 port} [list D1 $xS1 D D2 $xS2 D F1 $xS1 F F2 $xS2 F] {
+    set x [expr {$x1 + [lindex [dict get $pin(pm_slice) $port] 0]}]
+    via2 $x $height
+    label_port $net metal3 [expr {$x-0.2}] $height [expr {$x+0.2}] [expr {$height+0.8}]
+}
+
+cell_end pigmet_subadc
+gds write pigmet_subadc.gds
+puts "layout: wrote [file join [pwd] pigmet_subadc.gds]"
+quit -noprompt
