@@ -55,7 +55,7 @@ proc read_sizes {path} {
         set l ""
         foreach word $words {
             if {[regexp {^([wl])=\{?([^\}]*)\}?$} $word -> key value]} {
-                set $key [expr [string map {scale 1 pair 1} $value]]
+                set $key [expr double([string map {scale 1 pair 1} $value])]
             }
         }
         if {$w ne ""} {set sizes($cell.[lindex $words 0]) [list $w $l]}
@@ -184,7 +184,7 @@ proc draw_inv {name wn ln wp lp} {
     set px [sd $x $lp 1]
     nup $yx
     pdown $px
-    out $yx $px
+    hw metal1 $yOut $yx $px 0.36
     via1 $a $yPad
     via1 $yx $yOut
     cell_end $name
@@ -529,7 +529,7 @@ proc draw_front {name} {
     vw metal4 [expr {$xSA+1.1}] 0.2 [expr {$top-0.2}] 0.6
 
     cell_end $name
-    set pin($name) [dict create width $width height $top \
+    set pin($name) [dict create width $width height $top xSA $xSA \
         SIGP [dict get $sa SIGP] SIGM [dict get $sa SIGM] REFP [dict get $sa REFP] REFM [dict get $sa REFM]]
 }
 draw_front pm_front
@@ -630,7 +630,8 @@ foreach {x1 x2} [list $slice $xRA [expr {$xRB+$front}] $xS2] {
     hw metal3 [dict get $frontTracks STROBE] $x1 $x2 0.3
 }
 rect nwell [expr {$xRB-0.5}] 3.55 [expr {$xRB+0.5}] 6.25
-rect nwell [expr {$xRB-0.4}] [expr {$ySA-0.25}] [expr {$xRB+0.4}] [expr {$ySA+2.85}]
+set xSA [dict get $pin(pm_front) xSA]
+rect nwell [expr {$xRB-$xSA}] [expr {$ySA-0.25}] [expr {$xRB+$xSA}] [expr {$ySA+2.85}]
 
 # input buses on metal4
 set bus {RDYREF 35.0 RESP 36.0 RESN 37.0 TAP3 38.0 TAP5 39.0 REPSIGP 40.0 REPSIGM 41.0 REPREFP 42.0 REPREFM 43.0}
@@ -664,7 +665,7 @@ foreach x1 [list $xS1 $xS2] {
 
 # resistor networks: serpentine chains, taps at the bottom, ends at the top
 set pitch 4.5
-set rx0 30.0
+set rx0 33.0
 set yR 53.6
 set res [device sky130_fd_pr__res_high_po_2p85 [w "" XL1] [l "" XL1]]
 set chains {
@@ -712,7 +713,7 @@ foreach {net y} [list VREFN [expr {$yR+10.0}] VREFP [expr {$yR+11.0}]] {
 # Lower caps drop straight to the bus region; upper caps come down through the gaps
 # between the lower caps.
 set cap [device sky130_fd_pr__cap_mim_m3_1 [w "" XC3] [l "" XC3]]
-set cx0 24.0
+set cx0 27.0
 set capPitch 25.86
 set yC1 77.0
 set yC2 [expr {$yC1 + 25.4}]
@@ -742,7 +743,7 @@ for {set j 0} {$j < 5} {incr j} {
 }
 
 # bottom plates to VSS on the replica's and the second slice's comparator rails
-foreach x [list [expr {$xRA+5.0}] [expr {$xS2+11.0}]] {
+foreach x [list [expr {$xRA+6.7}] [expr {$xS2+3.0}]] {
     via1 $x [expr {$height-0.2}]
     via2 $x [expr {$height-0.2}]
     vw metal3 $x [expr {$height-0.2}] [expr {$yC1-10.0}] 0.6
@@ -750,6 +751,7 @@ foreach x [list [expr {$xRA+5.0}] [expr {$xS2+11.0}]] {
 
 # buses as long as their taps
 dict for {net y} $bus {
+    puts "layout: bus $net at $y reaches [lsort -real $reach($net)]"
     set xs $reach($net)
     hw metal4 $y [expr {[tcl::mathfunc::min {*}$xs]-0.5}] [expr {[tcl::mathfunc::max {*}$xs]+0.5}] 0.5
     set portX($net) [expr {[tcl::mathfunc::min {*}$xs]-0.5}]
