@@ -313,7 +313,12 @@ proc draw_strongarm {name} {
     cell_begin $name
     set width 18.5
     set xc 9.0
-    set top 19.5
+    set wt [w strongarm XTAIL]
+    set yPadQ 10.7
+    set yq 11.15
+    set yBar 14.1
+    set yTail [expr {$yBar+0.6}]
+    set top [expr {$yTail+$wt+1.4}]
 
     # rails and taps
     rect metal1 0 0 $width 0.4
@@ -388,36 +393,42 @@ proc draw_strongarm {name} {
     # input quad
     set wq [expr {[w strongarm XSIGP]/2.0}]
     set lq [l strongarm XSIGP]
-    set yq 10.55
-    set tracks {SIGP 7.7 REFM 8.3 SIGM 8.9 REFP 9.5}
+    set tracks {SIGP 8.3 REFM 8.9 SIGM 9.5 REFP 10.1}
     set order {DUMMY SIGP REFM SIGM REFP REFP SIGM REFM SIGP DUMMY}
     for {set k 0} {$k < 10} {incr k} {
         set c [expr {$xc + ($k-4.5)*1.3}]
         set input [lindex $order $k]
         fet $lvt $wq $lq $c [expr {$yq+$wq/2}]
-        rect poly [expr {$c-$lq/2}] 10.1 [expr {$c+$lq/2}] $yq
-        gpad [expr {$c-0.15}] 10.1
+        rect poly [expr {$c-$lq/2}] $yPadQ [expr {$c+$lq/2}] $yq
+        gpad [expr {$c-0.15}] $yPadQ
         set left [expr {$c-$lq/2-0.145}]
         set right [expr {$c+$lq/2+0.145}]
         if {$input eq "DUMMY"} {
-            vw metal1 $left 10.0 [expr {$yq+0.3}]
-            hw metal1 10.1 $left [expr {$c-0.15}]
+            vw metal1 $left [expr {$yPadQ-0.1}] [expr {$yq+0.3}]
+            hw metal1 $yPadQ $left [expr {$c-0.15}]
             rect metal1 [expr {$left-0.115}] [expr {$yq+$wq-0.3}] [expr {$right+0.115}] [expr {$top-0.2}]
             continue
         }
         set gate [dict get $tracks $input]
-        vw metal1 [expr {$c-0.15}] $gate 10.1
+        vw metal1 [expr {$c-0.15}] $gate $yPadQ
         via1 [expr {$c-0.15}] $gate
         set drain [expr {$input in {SIGP REFM} ? 7.1 : 6.5}]
         vw metal1 $right $drain [expr {$yq+0.3}]
         via1 $right $drain
-        vw metal1 $left [expr {$yq+$wq-0.3}] 13.65
+        vw metal1 $left [expr {$yq+$wq-0.3}] [expr {$yBar+0.15}]
     }
     set first [expr {$xc-3.5*1.3}]
     set last [expr {$xc+3.5*1.3}]
-    hw metal1 13.5 [expr {$first-$lq/2-0.26}] [expr {$last-$lq/2-0.03}] 0.3
-    hw metal2 7.1 [expr {$first+$lq/2+0.145}] [expr {$last+$lq/2+0.145}] 0.3
-    hw metal2 6.5 [expr {$xc-1.5*1.3+$lq/2+0.145}] [expr {$xc+3.53}] 0.3
+    hw metal1 $yBar [expr {$first-$lq/2-0.26}] [expr {$last-$lq/2-0.03}] 0.3
+
+    # X and Y tracks of one length between two VSS shields, so both see the same load
+    foreach y {5.9 6.5 7.1 7.7} {
+        hw metal2 $y [expr {$xc-7.0}] [expr {$xc+7.0}] 0.3
+    }
+    foreach y {5.9 7.7} {
+        via1 [expr {$xc-7.0}] $y
+        via1 [expr {$xc+7.0}] $y
+    }
 
     # input tracks out to the right edge, up to the top
     set x 15.8
@@ -431,18 +442,18 @@ proc draw_strongarm {name} {
     }
 
     # tail and its gate on CLK
-    set wt [w strongarm XTAIL]
-    fet $nfet $wt 0.15 $xc [expr {14.1+$wt/2}]
-    vw metal1 [expr {$xc+0.22}] 13.35 14.3
-    vw metal1 [expr {$xc-0.22}] [expr {13.9+$wt}] [expr {$top-0.2}]
-    rect poly [expr {$xc-0.075}] [expr {14.1+$wt}] [expr {$xc+0.075}] [expr {14.55+$wt}]
-    rect poly $xc [expr {14.42+$wt}] [expr {$xc+0.5}] [expr {14.68+$wt}]
-    gpad [expr {$xc+0.5}] [expr {14.55+$wt}]
-    via1 [expr {$xc+0.5}] [expr {14.55+$wt}]
-    hw metal2 [expr {14.55+$wt}] 0.5 [expr {$xc+0.5}] 0.3
-    via2 0.5 [expr {14.55+$wt}]
+    fet $nfet $wt 0.15 $xc [expr {$yTail+$wt/2}]
+    vw metal1 [expr {$xc+0.22}] [expr {$yBar-0.15}] [expr {$yTail+0.2}]
+    vw metal1 [expr {$xc-0.22}] [expr {$yTail+$wt-0.2}] [expr {$top-0.2}]
+    set yClk [expr {$yTail+$wt+0.45}]
+    rect poly [expr {$xc-0.075}] [expr {$yTail+$wt}] [expr {$xc+0.075}] $yClk
+    rect poly $xc [expr {$yClk-0.13}] [expr {$xc+0.5}] [expr {$yClk+0.13}]
+    gpad [expr {$xc+0.5}] $yClk
+    via1 [expr {$xc+0.5}] $yClk
+    hw metal2 $yClk 0.5 [expr {$xc+0.5}] 0.3
+    via2 0.5 $yClk
     via2 0.5 4.9
-    vw metal3 0.5 -0.5 [expr {14.55+$wt}] 0.3
+    vw metal3 0.5 -0.5 $yClk 0.3
 
     # outputs down through the VDD rail
     vw metal2 $outa -0.5 2.1 0.3
@@ -480,7 +491,7 @@ proc stack {x y} {via1 $x $y; via2 $x $y; via3 $x $y; square metal3 $x $y 0.5}
 # OUTA, OUTB, RDY, SETD, CLRD and STROBE run the whole width of the cell, so two
 # front ends placed edge to edge are joined node for node.
 
-set frontTracks {AI 6.6 BI 7.3 NB 8.0 XN 8.7 OUTA 9.4 OUTB 10.1 RDY 10.8 SETD 11.5 CLRD 12.2 STROBE 12.9}
+set frontTracks {AI 6.6 BI 7.3 NB 8.0 XN 8.7 SETD 9.4 OUTA 10.1 RDY 10.8 OUTB 11.5 CLRD 12.2 STROBE 12.9}
 set ySA 13.6
 
 proc draw_front {name} {
