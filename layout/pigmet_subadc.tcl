@@ -81,14 +81,12 @@ proc device {model args} {
     if {[lsearch -exact $drawn $name] >= 0} {return $name}
     load $name
     box values 0 0 0 0
+    lassign $args w l
     if {[string match *fet* $model]} {
-        lassign $args w l
         set parameters [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 0]
     } elseif {[string match *res_high_po* $model]} {
-        lassign $args w l
         set parameters [list w $w l $l nx 1 m 1 guard 0]
     } else {
-        lassign $args w l
         set parameters [list w $w l $l nx 1 ny 1]
     }
     sky130::${model}_draw [dict merge [sky130::${model}_defaults] $parameters]
@@ -678,15 +676,15 @@ foreach x1 [list $xS1 $xS2] {
 set pitch 4.5
 set rx0 33.0
 set yR 53.6
-set res [device sky130_fd_pr__res_high_po_2p85 [w "" XL1] [l "" XL1]]
 set chains {
-    0 8 {2 TAP3 4 TAP5} {VREFN VREFP}
-    8 8 {2 REPREFM 4 REPREFP} {VREFN VREFP}
-    16 4 {0 REPSIGP} {VRP VREFP}
-    20 4 {0 REPSIGM} {VRN VREFN}
+    0 8 XL1 {2 TAP3 4 TAP5} {VREFN VREFP}
+    8 8 XM1 {2 REPREFM 4 REPREFP} {VREFN VREFP}
+    16 4 XP1 {0 REPSIGP} {VRP VREFP}
+    20 4 XN1 {0 REPSIGM} {VRN VREFN}
 }
 set head 7.5
-foreach {k0 n taps ends} $chains {
+foreach {k0 n first taps ends} $chains {
+    set res [device sky130_fd_pr__res_high_po_2p85 [w "" $first] [l "" $first]]
     for {set i 0} {$i < $n} {incr i} {
         place $res [expr {$rx0 + ($k0+$i)*$pitch}] $yR
     }
@@ -723,7 +721,8 @@ foreach {net y} [list VREFN [expr {$yR+10.0}] VREFP [expr {$yR+11.0}]] {
 # decoupling capacitors, two rows of five
 # Lower caps drop straight to the bus region; upper caps come down through the gaps
 # between the lower caps.
-set cap [device sky130_fd_pr__cap_mim_m3_1 [w "" XC3] [l "" XC3]]
+set capOf {TAP3 XC3 TAP5 XC5 REPSIGP XCRP1 REPSIGM XCRN1 REPREFP XCFP1 REPREFM XCFM1}
+proc cap {net} {global capOf; device sky130_fd_pr__cap_mim_m3_1 [w "" [dict get $capOf $net]] [l "" [dict get $capOf $net]]}
 set cx0 27.0
 set capPitch 25.86
 set yC1 77.0
@@ -732,8 +731,8 @@ set lower {TAP3 TAP5 REPSIGP REPSIGM REPREFP}
 set upper {REPSIGP REPSIGM REPREFP REPREFM REPREFM}
 for {set j 0} {$j < 5} {incr j} {
     set xc [expr {$cx0 + 11.93 + $j*$capPitch}]
-    place $cap $xc $yC1
-    place $cap $xc $yC2
+    place [cap [lindex $lower $j]] $xc $yC1
+    place [cap [lindex $upper $j]] $xc $yC2
     set net [lindex $lower $j]
     set x [expr {$xc-5.0}]
     vw metal4 $x $busTop [expr {$yC1-10.0}] 1.0
@@ -762,7 +761,7 @@ foreach x [list [expr {$xRA+6.7}] [expr {$xS2+3.0}]] {
 
 # buses as long as their taps
 dict for {net y} $bus {
-    puts "layout: bus $net at $y reaches [lsort -real $reach($net)]"
+    puts "layout: bus $net at $y um, [llength $reach($net)] taps"
     set xs $reach($net)
     hw metal4 $y [expr {[tcl::mathfunc::min {*}$xs]-0.5}] [expr {[tcl::mathfunc::max {*}$xs]+0.5}] 0.5
     set portX($net) [expr {[tcl::mathfunc::min {*}$xs]-0.5}]
