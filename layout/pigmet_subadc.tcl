@@ -294,8 +294,10 @@ draw_oai pm_xnor_oai
 # From the bottom: VDD rail, reset and latch PMOS, the cross-coupling gap, latch NMOS,
 # the X and Y tracks, the four input tracks, the input quad, the TAIL bar, the tail
 # and the VSS rail. The quad is one row of split units in the order
-# SIGP REFM SIGM REFP REFP SIGM REFM SIGP between two dummies tied to VSS, every unit
-# with its source on the left, so X and Y see the same neighbours and the same current direction.
+# SIGP REFM SIGM REFP REFP SIGM REFM SIGP between two dummies, every unit with its source
+# on the left, so all units carry current the same way. The dummies are tied to TAIL, so the
+# last SIGP drain faces a TAIL strip like every other drain. Gate risers run on the source
+# side of each unit, away from its drain riser.
 
 # vertical substrate tap strap on metal1
 proc ptap_v {x y1 y2} {
@@ -391,25 +393,25 @@ proc draw_strongarm {name} {
     # input quad
     set wq [expr {[w strongarm XSIGP]/2.0}]
     set lq [l strongarm XSIGP]
-    set tracks {SIGP 8.3 REFM 8.9 SIGM 9.5 REFP 10.1}
+    set tracks {SIGP 8.3 SIGM 8.9 REFP 9.5 REFM 10.1}
     set order {DUMMY SIGP REFM SIGM REFP REFP SIGM REFM SIGP DUMMY}
     for {set k 0} {$k < 10} {incr k} {
         set c [expr {$xc + ($k-4.5)*1.3}]
         set input [lindex $order $k]
         fet $lvt $wq $lq $c [expr {$yq+$wq/2}]
+        set g [expr {$c-0.3}]
         rect poly [expr {$c-$lq/2}] $yPadQ [expr {$c+$lq/2}] $yq
-        gpad [expr {$c-0.15}] $yPadQ
+        gpad $g $yPadQ
         set left [expr {$c-$lq/2-0.145}]
         set right [expr {$c+$lq/2+0.145}]
         if {$input eq "DUMMY"} {
             vw metal1 $left [expr {$yPadQ-0.1}] [expr {$yq+0.3}]
-            hw metal1 $yPadQ $left [expr {$c-0.15}]
-            rect metal1 [expr {$left-0.115}] [expr {$yq+$wq-0.3}] [expr {$right+0.115}] [expr {$top-0.2}]
+            rect metal1 [expr {$left-0.115}] [expr {$yq+$wq-0.3}] [expr {$right+0.115}] [expr {$yBar+0.15}]
             continue
         }
         set gate [dict get $tracks $input]
-        vw metal1 [expr {$c-0.15}] $gate $yPadQ
-        via1 [expr {$c-0.15}] $gate
+        vw metal1 $g $gate $yPadQ
+        via1 $g $gate
         set drain [expr {$input in {SIGP REFM} ? 7.1 : 6.5}]
         vw metal1 $right $drain [expr {$yq+0.3}]
         via1 $right $drain
@@ -417,7 +419,7 @@ proc draw_strongarm {name} {
     }
     set first [expr {$xc-3.5*1.3}]
     set last [expr {$xc+3.5*1.3}]
-    hw metal1 $yBar [expr {$first-$lq/2-0.26}] [expr {$last-$lq/2-0.03}] 0.3
+    hw metal1 $yBar [expr {$first-1.3-$lq/2-0.26}] [expr {$last+1.3+$lq/2+0.26}] 0.3
 
     # X and Y tracks of one length between two VSS shields, so both see the same load
     foreach y {5.9 6.5 7.1 7.7} {
@@ -432,7 +434,7 @@ proc draw_strongarm {name} {
     set x 15.8
     foreach input {SIGP REFM SIGM REFP} {
         set y [dict get $tracks $input]
-        hw metal2 $y [expr {$first-0.15}] $x 0.3
+        hw metal2 $y [expr {$first-0.3}] $x 0.3
         via2 $x $y
         vw metal3 $x $y $top 0.3
         dict set pins $input [list $x $top]
