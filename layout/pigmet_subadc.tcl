@@ -594,8 +594,8 @@ proc draw_slice {name} {
         foreach point $points {drop $point $y}
     }
 
-    # outputs and the replica's ready rise to the top edge
-    foreach {net key port} {D do Y F fo Y RDYREF arr A} {
+    # outputs and both arbiter inputs rise to the top edge
+    foreach {net key port} {D do Y F fo Y RDYREF arr A RDYLOAD arm A} {
         set point [dict get $p($key) $port]
         vw metal2 [lindex $point 0] [lindex $point 1] $top 0.2
         dict set pins $net [list [lindex $point 0] $top]
@@ -645,8 +645,11 @@ set xSA [dict get $pin(pm_front) xSA]
 rect nwell [expr {$xRB-$xSA}] [expr {$ySA-0.25}] [expr {$xRB+$xSA}] [expr {$ySA+2.85}]
 
 # input buses on metal4
-set bus {RDYREF 35.0 RESP 36.0 RESN 37.0 TAP3 38.0 TAP5 39.0 REPSIGP 40.0 REPSIGM 41.0 REPREFP 42.0 REPREFM 43.0}
-set busTop 44.2
+# RDYREF and the slices' matching ready lines swing rail to rail once a cycle, so they run
+# between VSS lines.
+set bus {VSS 35.0 RDYREF 36.0 SHIELD 37.0 RDY 38.0 SHIELD2 39.0 RESP 40.0 RESN 41.0 TAP3 42.0 TAP5 43.0
+    REPSIGP 44.0 REPSIGM 45.0 REPREFP 46.0 REPREFM 47.0}
+set busTop 48.2
 dict for {net y} $bus {set reach($net) {}}
 proc reach {net x} {global reach; lappend reach($net) $x}
 
@@ -658,6 +661,18 @@ foreach {x1 sigp sigm refp refm} [list $xS1 RESP RESN TAP3 TAP5 $xRA REPSIGP REP
         tobus $x $height [dict get $bus $net]
         reach $net $x
     }
+}
+
+# VSS lines from the front ends' VSS straps
+foreach x1 [list $xS1 $xRA $xRB $xS2] {
+    set x [expr {$x1 + [dict get $pin(pm_front) xSA] + 1.1}]
+    vw metal4 $x [expr {$height-0.2}] [dict get $bus VSS] 0.6
+    reach VSS $x
+    via3 $x [dict get $bus VSS]
+    tobus $x [dict get $bus VSS] [dict get $bus SHIELD]
+    tobus $x [dict get $bus SHIELD] [dict get $bus SHIELD2]
+    reach SHIELD $x
+    reach SHIELD2 $x
 }
 
 # replica ready from the join of the two front ends, slices' ready inputs
@@ -674,10 +689,20 @@ foreach x1 [list $xS1 $xS2] {
     reach RDYREF $x
 }
 
+# a slice's own ready carries half the replica's ready wiring
+# Each of the replica's two detectors drives half of RDYREF, so a slice's detector gets the
+# same riser and a shielded line of the length that matches it in the extracted netlist.
+foreach x1 [list $xS1 $xS2] side {1 -1} rdyLine {42.0 54.0} {
+    set x [expr {$x1 + [lindex [dict get $pin(pm_slice) RDYLOAD] 0]}]
+    via2 $x $height
+    tobus $x $height [dict get $bus RDY]
+    hw metal4 [dict get $bus RDY] $x [expr {$x+$side*$rdyLine}] 0.5
+}
+
 # resistor networks: serpentine chains, taps at the bottom, ends at the top
 set pitch 4.5
 set rx0 33.0
-set yR 53.6
+set yR [expr {$busTop + 9.4}]
 set chains {
     0 8 XL1 {2 TAP3 4 TAP5} {VREFN VREFP}
     8 8 XM1 {2 REPREFM 4 REPREFP} {VREFN VREFP}
@@ -727,7 +752,7 @@ set capOf {TAP3 XC3 TAP5 XC5 REPSIGP XCRP1 REPSIGM XCRN1 REPREFP XCFP1 REPREFM X
 proc cap {net} {global capOf; device sky130_fd_pr__cap_mim_m3_1 [w "" [dict get $capOf $net]] [l "" [dict get $capOf $net]]}
 set cx0 27.0
 set capPitch 25.86
-set yC1 77.0
+set yC1 [expr {$yR + 23.4}]
 set yC2 [expr {$yC1 + 25.4}]
 set lower {TAP3 TAP5 REPSIGP REPSIGM REPREFP}
 set upper {REPSIGP REPSIGM REPREFP REPREFM REPREFM}
@@ -763,6 +788,7 @@ foreach x [list [expr {$xRA+6.7}] [expr {$xS2+3.0}]] {
 
 # buses as long as their taps
 dict for {net y} $bus {
+    if {$net eq "RDY"} continue
     puts "layout: bus $net at $y um, [llength $reach($net)] taps"
     set xs $reach($net)
     hw metal4 $y [expr {[tcl::mathfunc::min {*}$xs]-0.5}] [expr {[tcl::mathfunc::max {*}$xs]+0.5}] 0.5
