@@ -243,7 +243,8 @@ proc draw_nor {name wn wp} {
 }
 
 # OAI21 of the ready detector: XN = not((AI or BI) and NB)
-# The shared source node OS runs under the NMOS row.
+# The pull-up stack runs XN, BI, AI, VDD as in the schematic. The shared source node OS
+# runs under the NMOS row.
 proc draw_oai {name} {
     global yPad yOut yN pin
     cell_begin $name
@@ -253,12 +254,12 @@ proc draw_oai {name} {
     set width 5.1
     rails $width
     set wn3 [w xnor XNO3]
-    set wn [w xnor XNO1]
+    set wn [w xnor XNO2]
     set wp1 [w xnor XPO1]
     set wp3 [w xnor XPO3]
     set nb [column $x1 $wn3 0.15 $wp3 0.15 -1]
-    set ai [column $x2 $wn 0.15 $wp1 0.15 -1]
-    set bi [column $x3 $wn 0.15 $wp1 0.15 1]
+    set bi [column $x2 $wn 0.15 $wp1 0.15 -1]
+    set ai [column $x3 [w xnor XNO1] 0.15 [w xnor XPO2] 0.15 1]
     nvss [sd $x1 0.15 -1]
     nbridge [sd $x1 0.15 1] [sd $x2 0.15 -1] [expr {min($wn,$wn3)}]
     nbridge [sd $x2 0.15 1] [sd $x3 0.15 -1] $wn
