@@ -513,7 +513,9 @@ proc draw_front {name} {
     set t $frontTracks
     track [dict get $t AI] [lindex [dict get $p(ska) Y] 0] [lindex [dict get $p(oai) AI] 0]
     foreach point [list [dict get $p(ska) Y] [dict get $p(nand) A] [dict get $p(oai) AI]] {drop $point [dict get $t AI]}
-    track [dict get $t BI] [lindex [dict get $p(skb) Y] 0] [lindex [dict get $p(oai) BI] 0]
+    # BI runs on as far as AI, so both skewed inverters drive the same wire
+    set span [expr {[lindex [dict get $p(oai) AI] 0] - [lindex [dict get $p(ska) Y] 0]}]
+    track [dict get $t BI] [lindex [dict get $p(skb) Y] 0] [expr {[lindex [dict get $p(skb) Y] 0] + $span}]
     foreach point [list [dict get $p(skb) Y] [dict get $p(nand) B] [dict get $p(oai) BI]] {drop $point [dict get $t BI]}
     track [dict get $t NB] [lindex [dict get $p(nand) Y] 0] [lindex [dict get $p(oai) NB] 0]
     foreach point [list [dict get $p(nand) Y] [dict get $p(oai) NB]] {drop $point [dict get $t NB]}
