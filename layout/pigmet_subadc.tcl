@@ -559,7 +559,7 @@ proc draw_slice {name} {
     set front [dict get $pin(pm_front) width]
     set top [dict get $pin(pm_front) height]
     set x [expr {$front + 0.6}]
-    foreach {key cell} {ds pm_nor dr pm_nor do pm_inv arm pm_nand arr pm_nand stb pm_inv ig pm_nor igr pm_nor
+    foreach {key cell} {ds pm_nor dr pm_nor do pm_inv stb pm_inv ig pm_nor arm pm_nand arr pm_nand igr pm_nor
             fs pm_nor fr pm_nor fo pm_inv} {
         set p($key) [gate $cell $x]
         set x [expr {$x + [dict get $pin($cell) width]}]
@@ -579,16 +579,18 @@ proc draw_slice {name} {
     track [dict get $t STROBE] $front $width
 
     # nets of the row, each a track and its pins
+    # The arbiter sits between its two gating NORs, so GRANT and GRANTREF are about as long,
+    # and they run on neighbouring tracks with nothing else beside them.
     foreach {y pins} {
         6.6 {ds Y dr B}
         7.3 {dr Y ds B do A}
-        6.6 {arm Y arr B ig A}
-        7.3 {arr Y arm B igr A}
-        8.0 {stb Y ig B igr B}
+        7.3 {stb Y ig B igr B}
+        8.7 {arm Y arr B ig A}
+        9.4 {arr Y arm B igr A}
         6.6 {ig Y fs A}
-        7.3 {igr Y fr A}
-        6.6 {fs Y fr B}
-        8.0 {fr Y fs B fo A}
+        8.0 {igr Y fr A}
+        8.7 {fs Y fr B}
+        7.3 {fr Y fs B fo A}
     } {
         set points {}
         foreach {key port} $pins {lappend points [dict get $p($key) $port]}
@@ -695,7 +697,7 @@ foreach x1 [list $xS1 $xS2] {
 # a slice's own ready carries half the replica's ready wiring
 # Each of the replica's two detectors drives half of RDYREF, so a slice's detector gets the
 # same riser and a shielded line of the length that matches it in the extracted netlist.
-foreach x1 [list $xS1 $xS2] side {1 -1} rdyLine {42.0 54.0} {
+foreach x1 [list $xS1 $xS2] side {1 -1} rdyLine {37.5 53.2} {
     set x [expr {$x1 + [lindex [dict get $pin(pm_slice) RDYLOAD] 0]}]
     via2 $x $height
     tobus $x $height [dict get $bus RDY]
