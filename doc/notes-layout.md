@@ -51,26 +51,31 @@ Every port is labelled on metal in the top cell, in the schematic's order.
 
 ## Results
 
-The layout figures come from `signoff run signoff/pigmet_subadc.toml --only drc,lvs,pex` (logs in build/signoff/pigmet_subadc), on the layout of the commit that carries this text. DRC passes in the kit's KLayout deck and in Magic's full rules, LVS matches, and extraction gives capacitance only.
+The layout figures come from `signoff run signoff/pigmet_subadc.toml --only drc,lvs,pex,spec,faults -j 2` (logs in build/signoff/pigmet_subadc), on the layout of the commit that carries this text. DRC passes in the kit's KLayout deck and in Magic's full rules, LVS matches, extraction gives capacitance only, and the planted quad fault fails LVS.
 
 | Figure | Value |
 |---|---|
 | pigmet_subadc.area_um2 | 18,332 um2, set by the ten MIM capacitors |
-| pigmet_subadc.wiring_fF | 1,250 fF |
+| pigmet_subadc.wiring_fF | 1,254 fF |
 | X and Y of a comparator | 10.07 and 9.92 fF |
-| OUTA and OUTB of a slice, and half of the replica's | 11.24 and 11.49 fF, 11.24 and 11.52 fF |
+| OUTA and OUTB of a slice, and half of the replica's | 11.24 and 11.50 fF, 11.24 and 11.53 fF |
 | AI and BI of a ready detector | 5.98 and 5.90 fF |
-| Ready of slice 1 and slice 2, half of RDYREF | 19.57, 19.66 and 19.75 fF |
+| GRANT and GRANTREF of an arbiter | 5.70 and 5.80 fF |
+| Ready of slice 1 and slice 2, half of RDYREF | 19.57, 19.64 and 19.65 fF |
 
 Node capacitances are the sums of the extracted capacitors on each net of slice 1.
 
-The window bench ran once per corner with `signoff sim build/pigmet-layout.toml window --corner C --samples 0 -j 1`, where build/pigmet-layout.toml is signoff/pigmet.toml with a layout entry for pigmet_subadc. The sub-ADC is the extracted layout and the amplifier and MDAC are schematics. The schematic column is the same bench with `--schematic`.
+The window bench simulates the sub-ADC together with the amplifier and MDAC, whose output impedance it fits, and those two blocks are not drawn. The spec check of the analog configuration therefore judges window_vp on the schematic only and fails its window_vp item with "pigmet_ota, pigmet_mdac has no layout yet". Its six values, 2.207 to 3.993 mV, are those of the table below.
 
-| Corner | Extracted: Vr trim, Vp | Run | Schematic: Vr trim, Vp | Run |
+The table comes from one run per corner of `signoff sim build/pigmet-layout.toml window --corner C --samples 0 -j 1`, where build/pigmet-layout.toml is signoff/pigmet.toml with a layout entry for pigmet_subadc. In the extracted column the sub-ADC is the extracted layout and the amplifier and MDAC are schematics. The schematic column is the same bench with `--schematic`. Vp is given for comparator 1, then comparator 2.
+
+| Corner | Extracted: Vr trim; Vp | Run | Schematic: Vr trim; Vp | Run |
 |---|---|---|---|---|
-| tt | 3.19 mV; 3.04 and 2.52 mV | build/window-layout-tt5 | 0.84 mV; 3.68 and 3.35 mV | build/window-schematic-tt5 |
-| ss_cold | 4.56 mV; 3.34 and 3.87 mV | build/window-layout-ss_cold5 | see below | build/window-schematic-ss_cold |
-| ff_hot | 2.40 mV; 1.86 and 2.29 mV | build/window-layout-ff_hot5 | see below | build/window-schematic-ff_hot |
+| tt | 3.83 mV; 3.99 and 3.36 mV | build/window-layout-tt-6 | 0.84 mV; 3.68 and 3.35 mV | build/window-schematic-tt5 |
+| ss_cold | 3.38 mV; 3.17 and 2.37 mV | build/window-layout-ss_cold-6 | 1.65 mV; 3.89 and 3.79 mV | build/window-schematic-ss_cold |
+| ff_hot | 2.08 mV; 2.27 and 2.21 mV | build/window-layout-ff_hot-6 | -0.66 mV; 3.14 and 3.06 mV | build/window-schematic-ff_hot |
+
+The extracted layout needs about 2 to 3 mV more Vr trim than the schematic at every corner, and its comparators trip about 2 mV above the schematic's (centres -141.06 and +143.42 mV at tt, against -142.88 and +142.70 mV). The remaining X and Y imbalance of 0.15 fF is the likely cause. Vp on the layout is 0.5 to 1.4 mV below the schematic's at ss_cold and ff_hot.
 
 ## Failures met and their fixes
 
@@ -92,3 +97,5 @@ The window bench ran once per corner with `signoff sim build/pigmet-layout.toml 
 - RDYREF first ran next to the RESP bus, with 7.1 fF of coupling into the residue input, and each replica detector drove 17.9 fF of wire against 9.1 fF for a slice's detector. RDYREF now runs between VSS lines, and each slice's ready carries a matching riser and line. With both changes the trim at tt came to 3.1 mV (build/window-layout-tt3).
 - After the merge of the reversed OAI pull-up stack, the OAI's columns were drawn in the old order. The BI column now sits next to NB, so the stack runs XN, BI, AI, VDD as in the schematic.
 - The merged ready detector left AI with 5.85 fF and BI with 5.14 fF, because the AI track is 5 um longer. The BI track now runs on as far.
+- GRANTREF carried 6.76 fF against 5.12 fF on GRANT, and ran beside STROBEB, because the arbiter sat left of both gating NORs. The arbiter now sits between them, on two neighbouring tracks with nothing else beside them: 5.70 and 5.80 fF.
+- The first analog configuration listed the sub-ADC alone, which the new window bench cannot run, because it fits the amplifier and MDAC. Both are now listed with no layout.
