@@ -98,4 +98,3 @@ The extracted layout needs about 2 to 3 mV more Vr trim than the schematic at ev
 - After the merge of the reversed OAI pull-up stack, the OAI's columns were drawn in the old order. The BI column now sits next to NB, so the stack runs XN, BI, AI, VDD as in the schematic.
 - The merged ready detector left AI with 5.85 fF and BI with 5.14 fF, because the AI track is 5 um longer. The BI track now runs on as far.
 - GRANTREF carried 6.76 fF against 5.12 fF on GRANT, and ran beside STROBEB, because the arbiter sat left of both gating NORs. The arbiter now sits between them, on two neighbouring tracks with nothing else beside them: 5.70 and 5.80 fF.
-- The first analog configuration listed the sub-ADC alone, which the new window bench cannot run, because it fits the amplifier and MDAC. Both are now listed with no layout.
