@@ -649,7 +649,7 @@ rect nwell [expr {$xRB-0.5}] 3.55 [expr {$xRB+0.5}] 6.25
 set xSA [dict get $pin(pm_front) xSA]
 rect nwell [expr {$xRB-$xSA}] [expr {$ySA-0.25}] [expr {$xRB+$xSA}] [expr {$ySA+2.85}]
 
-# input buses on metal4
+# buses on metal4
 # RDYREF and the slices' matching ready lines swing rail to rail once a cycle, so they run
 # between VSS lines.
 set bus {VSS 35.0 RDYREF 36.0 SHIELD 37.0 RDY 38.0 SHIELD2 39.0 RESP 40.0 RESN 41.0 TAP3 42.0 TAP5 43.0
