@@ -189,6 +189,44 @@ proc draw_inv {name wn ln wp lp} {
     set pin($name) [dict create A [list $a $yPad] Y [list $yx $yOut] width $width]
 }
 
+# Skewed inverter of the ready detector: A, Y
+# The wide NMOS is split into parallel fingers of at most 1.5 um, each its own device, joined
+# by a poly bar and a metal1 bar above them. The long PMOS sits over the middle finger.
+proc draw_skew {name wn wp lp} {
+    global nfet pfet yN yP yPad yOut rowH pin
+    cell_begin $name
+    set fingers [expr {int(ceil($wn/1.5 - 1e-9))}]
+    set wf [expr {$wn/$fingers}]
+    set top [expr {$yN+$wf}]
+    set last [expr {0.9 + ($fingers-1)*1.0}]
+    set mid [expr {0.9 + ($fingers-1)*0.5}]
+    set width [expr {$last + 0.6}]
+    rails $width
+    for {set k 0} {$k < $fingers} {incr k} {
+        set c [expr {0.9 + $k*1.0}]
+        fet $nfet $wf 0.15 $c [expr {$yN+$wf/2}]
+        nvss [sd $c 0.15 -1]
+        vw metal1 [sd $c 0.15 1] [expr {$top-0.2}] [expr {$top+0.43}]
+    }
+    fet $pfet $wp $lp $mid [expr {$yP-$wp/2}]
+
+    # gates: poly bar over the fingers, pad on the left, strip up to the PMOS
+    rect poly 0.825 [expr {$top+0.13}] [expr {$last+0.075}] [expr {$yPad+0.13}]
+    rect poly 0.4 [expr {$yPad-0.13}] 0.9 [expr {$yPad+0.13}]
+    gpad 0.4 $yPad
+    rect poly [expr {$mid-0.075}] $yPad [expr {$mid+0.075}] [expr {$yP-$wp}]
+
+    # output: metal1 bar over the fingers' drains, up to the PMOS drain
+    set y [sd $mid $lp 1]
+    hw metal1 [expr {$top+0.315}] [sd 0.9 0.15 1] [sd $last 0.15 1] 0.23
+    vw metal1 $y [expr {$top+0.2}] [expr {$yP-$wp+0.2}]
+    pvdd [sd $mid $lp -1]
+    via1 0.4 $yPad
+    via1 $y $yOut
+    cell_end $name
+    set pin($name) [dict create A [list 0.4 $yPad] Y [list $y $yOut] width $width]
+}
+
 # NAND2: A, B, Y with the series pull-down; B sits next to VSS
 proc draw_nand {name wn wp} {
     global yPad yOut pin
@@ -283,7 +321,7 @@ proc draw_oai {name} {
 }
 
 draw_inv pm_inv [w inv XN] [l inv XN] [w inv XP] [l inv XP]
-draw_inv pm_xnor_skew [w xnor XNA] [l xnor XNA] [w xnor XPA] [l xnor XPA]
+draw_skew pm_xnor_skew [w xnor XNA] [w xnor XPA] [l xnor XPA]
 draw_inv pm_xnor_out [w xnor XNY] [l xnor XNY] [w xnor XPY] [l xnor XPY]
 draw_nand pm_nand [w nand XNA] [w nand XPA]
 draw_nand pm_xnor_nand [w xnor XNN1] [w xnor XPN1]
@@ -697,7 +735,7 @@ foreach x1 [list $xS1 $xS2] {
 # a slice's own ready carries half the replica's ready wiring
 # Each of the replica's two detectors drives half of RDYREF, so a slice's detector gets the
 # same riser and a shielded line of the length that matches it in the extracted netlist.
-foreach x1 [list $xS1 $xS2] side {1 -1} rdyLine {37.5 53.2} {
+foreach x1 [list $xS1 $xS2] side {1 -1} rdyLine {39.0 54.5} {
     set x [expr {$x1 + [lindex [dict get $pin(pm_slice) RDYLOAD] 0]}]
     via2 $x $height
     tobus $x $height [dict get $bus RDY]
@@ -706,7 +744,7 @@ foreach x1 [list $xS1 $xS2] side {1 -1} rdyLine {37.5 53.2} {
 
 # resistor networks: serpentine chains, taps at the bottom, ends at the top
 set pitch 4.5
-set rx0 33.0
+set rx0 37.5
 set yR [expr {$busTop + 9.4}]
 set chains {
     0 8 XL1 {2 TAP3 4 TAP5} {VREFN VREFP}
@@ -755,7 +793,7 @@ foreach {net y} [list VREFN [expr {$yR+10.0}] VREFP [expr {$yR+11.0}]] {
 # between the lower caps.
 set capOf {TAP3 XC3 TAP5 XC5 REPSIGP XCRP1 REPSIGM XCRN1 REPREFP XCFP1 REPREFM XCFM1}
 proc cap {net} {global capOf; device sky130_fd_pr__cap_mim_m3_1 [w "" [dict get $capOf $net]] [l "" [dict get $capOf $net]]}
-set cx0 27.0
+set cx0 31.0
 set capPitch 25.86
 set yC1 [expr {$yR + 23.4}]
 set yC2 [expr {$yC1 + 25.4}]
@@ -785,7 +823,7 @@ for {set j 0} {$j < 5} {incr j} {
 }
 
 # bottom plates to VSS on the replica's and the second slice's comparator rails
-foreach x [list [expr {$xRA+6.7}] [expr {$xS2+3.0}]] {
+foreach x [list [expr {$xRA+$xSA+5.9}] [expr {$xS2+$xSA+2.2}]] {
     via1 $x [expr {$height-0.2}]
     via2 $x [expr {$height-0.2}]
     vw metal3 $x [expr {$height-0.2}] [expr {$yC1-10.0}] 0.6
