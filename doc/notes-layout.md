@@ -15,7 +15,7 @@ Each cell is drawn once and placed as often as the schematic needs it.
 | pm_slice | Front end, then hold latches, arbiter and flag latches in one gate row | top (twice) |
 | pigmet_subadc | Slices, replica front ends, buses, resistor networks, MIM capacitors, ports | |
 
-Every gate is a row of columns, an NMOS under a PMOS on one poly gate, between a VSS rail with a continuous substrate tap and a VDD rail with a continuous well tap. The gate contact sits in the gap between the two devices, on whichever side keeps the gap free for the output. Inside a gate all wiring is metal1. A pin is a via1 pad, and the level above reaches it in metal2 and joins it on a metal3 track in the channel above the gate row. Buses above the cells run on metal4 and are fed by metal3 risers.
+Every gate is a row of columns, an NMOS under a PMOS on one poly gate, between a VSS rail with a continuous substrate tap and a VDD rail with a continuous well tap. The gate contact sits in the gap between the two devices, on whichever side keeps the gap free for the output. Inside a gate all wiring is metal1. The skewed inverter's NMOS, 4.5 um wide in the schematic, is drawn as three parallel single-finger devices of 1.5 um under one poly bar and one metal1 bar, with the long PMOS over the middle finger, and LVS merges the three. The generator's own fingers (nf) were not used, because it contacts alternate fingers on the far side of the diffusion, next to the VSS rail. A pin is a via1 pad, and the level above reaches it in metal2 and joins it on a metal3 track in the channel above the gate row. Buses above the cells run on metal4 and are fed by metal3 risers.
 
 ## Comparator
 
@@ -29,7 +29,7 @@ In the front end's channel, OUTA runs between SETD and RDY, and OUTB between RDY
 
 The replica is two instances of pm_front placed edge to edge. OUTA, OUTB, RDY, SETD, CLRD and STROBE run the whole width of pm_front on metal3, so the two instances are joined node for node where they touch, and each replica comparator carries exactly the tracks of a slice's comparator. The four front ends sit in one row, in one orientation, in the order slice 1, replica, replica, slice 2. STROBE is the top track of every front end and is joined across the gaps on the same metal3 track, so every comparator's CLK riser and strobe wire are the same.
 
-RDYREF leaves the replica at the seam between its two front ends and runs to both arbiters on a metal4 line between two VSS lines, so it does not couple into the residue bus. Each of the replica's two ready detectors drives half of that wire. A slice's detector therefore gets the same metal2 riser at its own arbiter input and a shielded metal4 line whose length (42 um for slice 1, 54 um for slice 2) was set so that its extracted capacitance equals half of RDYREF's.
+RDYREF leaves the replica at the seam between its two front ends and runs to both arbiters on a metal4 line between two VSS lines, so it does not couple into the residue bus. Each of the replica's two ready detectors drives half of that wire. A slice's detector therefore gets the same metal2 riser at its own arbiter input and a shielded metal4 line whose length (39 um for slice 1, 54.5 um for slice 2) was set so that its extracted capacitance equals half of RDYREF's.
 
 ## Passives
 
@@ -55,13 +55,13 @@ The layout figures come from `signoff run signoff/pigmet_subadc.toml --only drc,
 
 | Figure | Value |
 |---|---|
-| pigmet_subadc.area_um2 | 18,332 um2, set by the ten MIM capacitors |
-| pigmet_subadc.wiring_fF | 1,254 fF |
+| pigmet_subadc.area_um2 | 18,803 um2, set by the ten MIM capacitors |
+| pigmet_subadc.wiring_fF | 1,280 fF |
 | X and Y of a comparator | 10.07 and 9.92 fF |
-| OUTA and OUTB of a slice, and half of the replica's | 11.24 and 11.50 fF, 11.24 and 11.53 fF |
-| AI and BI of a ready detector | 5.98 and 5.90 fF |
+| OUTA and OUTB of a slice, and half of the replica's | 12.07 and 12.31 fF, 12.06 and 12.34 fF |
+| AI and BI of a ready detector | 7.29 and 7.16 fF |
 | GRANT and GRANTREF of an arbiter | 5.70 and 5.80 fF |
-| Ready of slice 1 and slice 2, half of RDYREF | 19.57, 19.64 and 19.65 fF |
+| Ready of slice 1 and slice 2, half of RDYREF | 20.21, 20.14 and 20.15 fF |
 
 Node capacitances are the sums of the extracted capacitors on each net of slice 1.
 
@@ -95,6 +95,6 @@ The extracted layout needs about 2 to 3 mV more Vr trim than the schematic at ev
 - The first layout that passed DRC and LVS gave X and Y 8.73 and 7.45 fF, and the window bench at tt needed a Vr trim of 13.8 mV against 2.0 mV on the schematic (build/window-layout, build/window-schematic-tt, an earlier schematic of the ready detector). The Y track was shorter than X, X's last drain faced a VSS dummy, and the SIGP gate risers ran 2.4 um beside their drains against 1.2 um for SIGM. Equal X and Y tracks between shields, dummies on TAIL, gate risers on the source side and the reordered input tracks brought X and Y to 10.07 and 9.92 fF, and the trim to 7.5 mV (build/window-layout-tt2).
 - Moving the quad up for the shield tracks left an old assignment of the quad's height in the loop, which put every quad gate pad inside its diffusion. DRC failed on licon, poly and diff rules, and LVS shorted RESP to RESN. The stale line was removed.
 - RDYREF first ran next to the RESP bus, with 7.1 fF of coupling into the residue input, and each replica detector drove 17.9 fF of wire against 9.1 fF for a slice's detector. RDYREF now runs between VSS lines, and each slice's ready carries a matching riser and line. With both changes the trim at tt came to 3.1 mV (build/window-layout-tt3).
-- After the merge of the reversed OAI pull-up stack, the OAI's columns were drawn in the old order. The BI column now sits next to NB, so the stack runs XN, BI, AI, VDD as in the schematic.
 - The merged ready detector left AI with 5.85 fF and BI with 5.14 fF, because the AI track is 5 um longer. The BI track now runs on as far.
 - GRANTREF carried 6.76 fF against 5.12 fF on GRANT, and ran beside STROBEB, because the arbiter sat left of both gating NORs. The arbiter now sits between them, on two neighbouring tracks with nothing else beside them: 5.70 and 5.80 fF.
+- After the merge of the 4.5 um skewed NMOS, the wider front ends put an upper capacitor riser 0.5 um from a replica REFP riser over the buses (met3.2), and a capacitor VSS riser onto slice 2's VSS via stack (via.2, via2.2). The capacitor and resistor rows moved to 31 um and 37.5 um, and the VSS risers are now placed from each comparator's own origin.
