@@ -65,17 +65,17 @@ The layout figures come from `signoff run signoff/pigmet_subadc.toml --only drc,
 
 Node capacitances are the sums of the extracted capacitors on each net of slice 1.
 
-The window bench simulates the sub-ADC together with the amplifier and MDAC, whose output impedance it fits, and those two blocks are not drawn. The spec check of the analog configuration therefore judges window_vp on the schematic only and fails its window_vp item with "pigmet_ota, pigmet_mdac has no layout yet". Its six values, 2.207 to 3.993 mV, are those of the table below.
+The window bench simulates the sub-ADC together with the amplifier and MDAC, whose output impedance it fits, and those two blocks are not drawn. The spec check of the analog configuration therefore judges window_vp on the schematic only and fails its window_vp item with "pigmet_ota, pigmet_mdac has no layout yet" (run of `--only drc,lvs,pex,spec,faults` on the layout before the 4.5 um skewed NMOS).
 
-The table comes from one run per corner of `signoff sim build/pigmet-layout.toml window --corner C --samples 0 -j 1`, where build/pigmet-layout.toml is signoff/pigmet.toml with a layout entry for pigmet_subadc. In the extracted column the sub-ADC is the extracted layout and the amplifier and MDAC are schematics. The schematic column is the same bench with `--schematic`. Vp is given for comparator 1, then comparator 2.
+The table comes from one run per corner of `signoff sim build/pigmet-layout.toml window --corner C --samples 0 -j 1`, where build/pigmet-layout.toml is signoff/pigmet.toml with a layout entry for pigmet_subadc. In the extracted column the sub-ADC is the extracted layout of this commit and the amplifier and MDAC are schematics. The schematic column is the same bench with `--schematic`. Vp is given for comparator 1, then comparator 2.
 
-| Corner | Extracted: Vr trim; Vp | Run | Schematic: Vr trim; Vp | Run |
-|---|---|---|---|---|
-| tt | 3.83 mV; 3.99 and 3.36 mV | build/window-layout-tt-6 | 0.84 mV; 3.68 and 3.35 mV | build/window-schematic-tt5 |
-| ss_cold | 3.38 mV; 3.17 and 2.37 mV | build/window-layout-ss_cold-6 | 1.65 mV; 3.89 and 3.79 mV | build/window-schematic-ss_cold |
-| ff_hot | 2.08 mV; 2.27 and 2.21 mV | build/window-layout-ff_hot-6 | -0.66 mV; 3.14 and 3.06 mV | build/window-schematic-ff_hot |
+| Corner | Extracted: Vr trim; Vp | Schematic: Vr trim; Vp | Runs |
+|---|---|---|---|
+| tt | 4.03 mV; 3.59 and 3.24 mV | 1.03 mV; 3.89 and 3.58 mV | build/win7-layout-tt, build/win7-schematic-tt |
+| ss_cold | 5.06 mV; 3.65 and 4.05 mV | 1.31 mV; 3.25 and 3.12 mV | build/win7-layout-ss_cold, build/win7-schematic-ss_cold |
+| ff_hot | 3.25 mV; 3.08 and 2.39 mV | 0.15 mV; 3.57 and 3.43 mV | build/win7-layout-ff_hot, build/win7-schematic-ff_hot |
 
-The extracted layout needs about 2 to 3 mV more Vr trim than the schematic at every corner, and its comparators trip about 2 mV above the schematic's (centres -141.06 and +143.42 mV at tt, against -142.88 and +142.70 mV). The remaining X and Y imbalance of 0.15 fF is the likely cause. Vp on the layout is 0.5 to 1.4 mV below the schematic's at ss_cold and ff_hot.
+Every Vp lies within 1.5 to 6 mV. The extracted layout needs about 3 to 4 mV more Vr trim than the schematic at every corner, and its comparators trip 1.2 to 1.7 mV above the schematic's (centres -140.92 and +143.83 mV at tt, against -142.51 and +142.48 mV). The remaining X and Y imbalance of 0.15 fF pulls the trip point that way. The two comparators' Vp differ by up to 0.7 mV on the layout, against 0.3 mV on the schematic.
 
 ## Failures met and their fixes
 
