@@ -65,7 +65,7 @@ The layout figures come from `signoff run signoff/pigmet_subadc.toml --only drc,
 
 Node capacitances are the sums of the extracted capacitors on each net of slice 1.
 
-The window bench simulates the sub-ADC together with the amplifier and MDAC, whose output impedance it fits, and those two blocks are not drawn. The spec check of the analog configuration therefore judges window_vp on the schematic only and fails its window_vp item with "pigmet_ota, pigmet_mdac has no layout yet" (run of `--only drc,lvs,pex,spec,faults` on the layout before the 4.5 um skewed NMOS).
+The window bench simulates the sub-ADC together with the amplifier and MDAC, whose output impedance it fits, and those two blocks are not drawn. The spec check of the analog configuration therefore judges window_vp on the schematic only and fails its window_vp item with "pigmet_ota, pigmet_mdac has no layout yet". Its six values, 2.389 to 4.046 mV, are those of the extracted column below (`signoff run signoff/pigmet_subadc.toml --only drc,lvs,pex,spec,faults -j 2`).
 
 The table comes from one run per corner of `signoff sim build/pigmet-layout.toml window --corner C --samples 0 -j 1`, where build/pigmet-layout.toml is signoff/pigmet.toml with a layout entry for pigmet_subadc. In the extracted column the sub-ADC is the extracted layout of this commit and the amplifier and MDAC are schematics. The schematic column is the same bench with `--schematic`. Vp is given for comparator 1, then comparator 2.
 
