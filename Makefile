@@ -6,14 +6,14 @@ RTL := rtl/pigmet_cosim.sv rtl/pigmet_sequencer.sv
 DEMO_INPUTS ?= -0.45,-0.1515,-0.02,0.1515,0.31,0.52
 WIDE_STEPS ?= 20
 
-.PHONY: all cosim layout test pytest signoff sweep-wide lock clean
+.PHONY: all cosim layout network test pytest signoff sweep-wide lock clean
 
 DEMO_LOG := build/signoff/demo/spec/convert/tt/command.log
 
 # Convert a few DC inputs at typical and print codes and flags
 # The bench prints no sign-off figure in this mode, so signoff's verdict is set aside and the
 # bench's own log decides.
-all: cosim
+all: cosim layout
 	@echo "converting $(DEMO_INPUTS) V at tt in test mode with R = 0 (a few minutes)"
 	@PIGMET_INPUTS=$(DEMO_INPUTS) signoff sim signoff/pigmet.toml convert --corner tt --samples 0 \
 	  --out build/signoff/demo > build/signoff-demo.log 2>&1 || true
@@ -43,14 +43,20 @@ build/layout/pigmet_subadc.gds: layout/pigmet_subadc.tcl cells/pigmet_subadc.spi
 pytest:
 	$(PYTHON) -m pytest -v tests
 
+# Judge the drawn sub-ADC alone, then the whole macro; both verdicts count
 signoff: cosim layout
 	@echo "pending rows:" && cat signoff/pending
-	signoff run signoff/pigmet.toml
+	status=0; signoff run signoff/pigmet_subadc.toml || status=1; \
+	  signoff run signoff/pigmet.toml || status=1; exit $$status
+
+# Refit the amplifier's hold impedance that the sub-ADC's own configuration reads
+network: cosim
+	$(PYTHON) benches/amplifier_network.py
 
 test: cosim pytest signoff
 
 # Sweep WIDE_STEPS LSB either side of each threshold at typical, longer than CI's sweep
-sweep-wide: cosim
+sweep-wide: cosim layout
 	PIGMET_SWEEP_STEPS=$(WIDE_STEPS) signoff sim signoff/pigmet.toml sweep --corner tt --samples 0 --out build/signoff/sweep-wide
 	@cat build/signoff/sweep-wide/spec/sweep/tt/command.log
 

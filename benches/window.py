@@ -1,5 +1,6 @@
 """Sub-ADC decision-time window with a per-die Vr trim."""
 
+import json
 import os
 import re
 import subprocess
@@ -516,12 +517,41 @@ def measure(bench, centres, vr):
     return records
 
 
+def stored_network(path, corner):
+    """The amplifier's fitted hold impedance at one corner, from the file that
+    benches/amplifier_network.py writes."""
+    try:
+        table = json.loads(Path(path).read_text())["corners"]
+    except (OSError, ValueError, KeyError) as error:
+        raise SystemExit(f"amplifier: cannot read the stored network in {path}: {error}")
+    if corner not in table:
+        raise SystemExit(f"amplifier: {path} holds no network for corner {corner}")
+    network = [float(value) for value in table[corner]]
+    if len(network) != 10 or not all(np.isfinite(network)) or min(network) < 0:
+        raise SystemExit(f"amplifier: the stored network for {corner} is not a fit of four branches")
+    print(f"amplifier: fitted hold impedance for {corner} read from {path}", flush=True)
+    return network
+
+
 def main():
     env = environment()
     temp, vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
     started = os.times()
-    network = amplifier_network(env)
+
+    # Fit the amplifier here, or read a stored fit where the block is judged alone
+    arguments = sys.argv[1:]
+    if arguments[:1] == ["--network"] and len(arguments) == 2:
+        network = stored_network(arguments[1], os.environ.get("SIGNOFF_CORNER", ""))
+    elif arguments:
+        raise SystemExit(f"usage: window.py [--network FILE], not {' '.join(arguments)}")
+    else:
+        network = amplifier_network(env)
     ac_cpu = os.times().children_user - started.children_user
+    written = os.environ.get("PIGMET_NETWORK_OUT")
+    if written:
+        Path(written).write_text(json.dumps([float(value) for value in network]))
+        print(f"amplifier: network written to {written}; no window measured")
+        return
 
     bench = Bench(env, network)
     try:
