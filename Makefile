@@ -6,7 +6,7 @@ RTL := rtl/pigmet_cosim.sv rtl/pigmet_sequencer.sv
 DEMO_INPUTS ?= -0.45,-0.1515,-0.02,0.1515,0.31,0.52
 WIDE_STEPS ?= 20
 
-.PHONY: all cosim layout network test pytest signoff sweep-wide lock clean
+.PHONY: all cosim layout network mutations test pytest signoff sweep-wide lock clean
 
 DEMO_LOG := build/signoff/demo/spec/convert/tt/command.log
 
@@ -53,7 +53,11 @@ signoff: cosim layout
 network: cosim
 	$(PYTHON) benches/amplifier_network.py
 
-test: cosim pytest signoff
+# Plant mistakes in copies of the measurement code and list any that the tests miss
+mutations:
+	$(PYTHON) tests/mutations.py
+
+test: cosim pytest mutations signoff
 
 # Sweep WIDE_STEPS LSB either side of each threshold at typical, longer than CI's sweep
 sweep-wide: cosim layout

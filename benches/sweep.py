@@ -27,7 +27,7 @@ def inputs(threshold, steps_each_side):
 
 def main():
     from pigmet.codes import raw_code
-    from pigmet.sweep import threshold_misses
+    from pigmet.sweep import threshold_report
 
     # Wider sweeps are make targets
     steps_each_side = int(os.environ.get("PIGMET_SWEEP_STEPS", STEPS_EACH_SIDE))
@@ -57,21 +57,10 @@ def main():
         all_conversions += conversions
 
         # Judge each threshold on its own half of the sweep
-        decisions = [getattr(one, f"d{threshold}")[0] for one in conversions]
-        flags = [getattr(one, f"f{threshold}")[0] for one in conversions]
-        found, flip, notes = threshold_misses([step.vin for step in steps], decisions, flags)
-        where = f"flip at {flip * 1e3:+.3f} mV" if flip is not None else "no flip"
-        say(f"comparator {threshold}: {where}, {int(np.sum(flags))} flagged inputs, {found} misses")
-        for note in notes:
-            say(f"comparator {threshold}: {note}")
+        found, lines = threshold_report(threshold, [step.vin for step in steps], conversions)
+        for line in lines:
+            say(line)
         misses += found
-
-        # Count flags of the other comparator near this threshold
-        other = 3 - threshold
-        stray = sum(int(getattr(one, f"f{other}")[0]) for one in conversions)
-        if stray:
-            say(f"comparator {other}: {stray} first-cycle flags near the other threshold")
-        misses += stray
 
     # Check that raw codes follow the input
     codes = np.array([raw_code(one) for one in all_conversions])

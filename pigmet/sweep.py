@@ -41,3 +41,23 @@ def threshold_misses(levels, decisions, flags, limit=WINDOW_LIMIT):
             notes.append(f"flag at {level * 1e3:+.3f} mV, {abs(level - flip) * 1e3:.2f} mV from the flip")
             misses += 1
     return misses, flip, notes
+
+
+def threshold_report(threshold, levels, conversions, limit=WINDOW_LIMIT):
+    """Misses of one threshold's half of the sweep from its first-cycle outputs, and what to print.
+
+    The comparator's own first-cycle decision and flag place its window. Every first-cycle flag
+    of the other comparator in this half is a miss as well, because its window lies 0.3 V away."""
+    if threshold not in (1, 2):
+        raise ValueError(f"no comparator {threshold}")
+    other = 3 - threshold
+    decisions = [getattr(one, f"d{threshold}")[0] for one in conversions]
+    flags = [getattr(one, f"f{threshold}")[0] for one in conversions]
+    found, flip, notes = threshold_misses(levels, decisions, flags, limit)
+    where = f"flip at {flip * 1e3:+.3f} mV" if flip is not None else "no flip"
+    lines = [f"comparator {threshold}: {where}, {int(np.sum(flags))} flagged inputs, {found} misses"]
+    lines += [f"comparator {threshold}: {note}" for note in notes]
+    stray = sum(int(getattr(one, f"f{other}")[0]) for one in conversions)
+    if stray:
+        lines.append(f"comparator {other}: {stray} first-cycle flags near the other threshold")
+    return found + stray, lines

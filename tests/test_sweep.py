@@ -3,7 +3,9 @@
 import numpy as np
 import pytest
 
-from pigmet.sweep import threshold_misses
+from loop import convert
+from pigmet.codes import nominal_input
+from pigmet.sweep import threshold_misses, threshold_report
 
 LSB = 1.2 / 1024
 LEVELS = -0.15 + LSB * np.arange(-6, 7)
@@ -75,3 +77,31 @@ def test_garbled_input_raises():
     flags[2] = 3
     with pytest.raises(ValueError):
         threshold_misses(LEVELS, decisions, flags)
+
+
+def loop_sweep(threshold, vp=0.004, offsets=(0.0, 0.0)):
+    """First-cycle outputs of the behavioural loop swept 6 LSB either side of a threshold."""
+    levels = nominal_input(threshold) + LSB * np.arange(-6, 7)
+    return levels, [convert(level / 0.6, vp=vp / 0.6, offsets=offsets) for level in levels]
+
+
+@pytest.mark.parametrize("threshold", [1, 2])
+def test_report_judges_each_comparator_on_its_own_flags(threshold):
+    levels, conversions = loop_sweep(threshold)
+    found, lines = threshold_report(threshold, levels, conversions)
+    assert found == 0
+    assert "7 flagged inputs" in lines[0]
+
+
+@pytest.mark.parametrize("threshold", [1, 2])
+def test_report_counts_the_other_comparators_flags(threshold):
+    levels, conversions = loop_sweep(threshold)
+    found, _ = threshold_report(3 - threshold, levels, conversions)
+    assert found >= 7
+
+
+def test_report_sees_a_closed_window():
+    levels, conversions = loop_sweep(1, vp=0.0)
+    found, lines = threshold_report(1, levels, conversions)
+    assert found == 1
+    assert "never flags" in lines[-1]
