@@ -9,20 +9,25 @@ from coresim import Step, environment, report, run_sessions, settle_amplifier
 
 STEPS_EACH_SIDE = 6
 PARTS_EACH_THRESHOLD = 2
+# room for the trip-point probes, each cut after cycle 1 at two periods
+SEARCH_CONVERSIONS = 3
 
 
 def say(text):
     print(text, flush=True)
 
 
-def convert_steps(steps, session):
-    return session.convert_many(steps)
-
-
-def inputs(threshold, steps_each_side):
+def sweep_part(threshold, offsets, session):
+    """Find the comparator's trip point with probes cut after cycle 1, then convert the inputs
+    offsets LSB about it, on the grid of the nominal threshold."""
     from pigmet.codes import LSB_V, nominal_input
+    from pigmet.tester import find_trip
 
-    return nominal_input(threshold) + LSB_V * np.arange(-steps_each_side, steps_each_side + 1)
+    trip = find_trip(session.convert, threshold, log=say)
+    shift = int(round((trip - nominal_input(threshold)) / LSB_V))
+    steps = [Step(float(nominal_input(threshold) + LSB_V * (offset + shift)), test=1, force_r=0)
+             for offset in offsets]
+    return trip, shift, steps, session.convert_many(steps)
 
 
 def main():
@@ -35,23 +40,32 @@ def main():
     settled = settle_amplifier(env)
 
     # Split each threshold's sweep into parts that run side by side
-    levels = {threshold: inputs(threshold, steps_each_side) for threshold in (1, 2)}
+    offsets = np.arange(-steps_each_side, steps_each_side + 1)
     jobs, parts = {}, {}
-    for threshold, values in levels.items():
-        for index, chunk in enumerate(np.array_split(values, PARTS_EACH_THRESHOLD)):
-            steps = [Step(float(vin), test=1, force_r=0) for vin in chunk]
+    for threshold in (1, 2):
+        for index, chunk in enumerate(np.array_split(offsets, PARTS_EACH_THRESHOLD)):
             name = f"comparator{threshold}_{index + 1}"
-            parts[name] = (threshold, steps)
-            jobs[name] = partial(convert_steps, steps)
-    longest = max(len(steps) for _, steps in parts.values())
-    results, counts, _ = run_sessions(jobs, settled, "DC sweep across both thresholds", longest + 1)
+            parts[name] = threshold
+            jobs[name] = partial(sweep_part, threshold, [int(offset) for offset in chunk])
+    longest = max(len(chunk) for chunk in np.array_split(offsets, PARTS_EACH_THRESHOLD))
+    results, counts, _ = run_sessions(jobs, settled, "DC sweep across both thresholds",
+                                      longest + SEARCH_CONVERSIONS)
+
+    # The parts of one threshold must agree on its trip point, or the sweep has a gap
+    for threshold in (1, 2):
+        names = [name for name, number in parts.items() if number == threshold]
+        shifts = {results[name][1] for name in names}
+        for name in names:
+            say(f"{name}: trip point at {results[name][0] * 1e3:+.3f} mV, sweep moved by {results[name][1]} LSB")
+        if len(shifts) != 1:
+            raise SystemExit(f"comparator {threshold}: its parts found trip points on different LSB steps")
 
     misses = 0
     all_steps, all_conversions = [], []
     for threshold in (1, 2):
-        names = [name for name, (number, _) in parts.items() if number == threshold]
-        steps = [step for name in names for step in parts[name][1]]
-        conversions = [conversion for name in names for conversion in results[name]]
+        names = [name for name, number in parts.items() if number == threshold]
+        steps = [step for name in names for step in results[name][2]]
+        conversions = [conversion for name in names for conversion in results[name][3]]
         report(steps, conversions)
         all_steps += steps
         all_conversions += conversions

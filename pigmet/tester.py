@@ -180,6 +180,46 @@ def find_window(convert, threshold, span=SPAN_V, first_step=FIRST_STEP_V, resolu
     raise WindowNotFound(f"comparator {threshold}: no input near {found.vin * 1e3:+.3f} mV stays flagged with both R")
 
 
+def find_trip(convert, threshold, span=SPAN_V, first_step=FIRST_STEP_V, resolution=RESOLUTION_V, log=print):
+    """The input at which one comparator's own cycle-1 decision flips, flags aside.
+
+    Every probe is cut after cycle 1. The search steps outwards from the nominal threshold by
+    doubling steps on the side that the decision points to, then bisects to resolution and
+    returns the middle of the last bracket."""
+    if threshold not in (1, 2):
+        raise ValueError(f"no comparator {threshold}")
+    nominal = nominal_input(threshold)
+
+    def above(vin):
+        outcome = _checked(convert(vin, 0, lambda first: False), vin, 0)
+        if outcome.conversion is not None:
+            raise ValueError(f"input {vin * 1e3:+.3f} mV was converted to its end, not cut")
+        state = outcome.first.decision(threshold)
+        log(f"comparator {threshold}: trip probe at {vin * 1e3:+9.3f} mV, {'above' if state else 'below'}")
+        return state
+
+    start = above(nominal)
+    direction = -1.0 if start else 1.0
+    inner, step = nominal, first_step
+    while True:
+        offset = min(step, span)
+        vin = nominal + direction * offset
+        if above(vin) != start:
+            low, high = sorted((inner, vin))
+            break
+        if offset >= span:
+            raise WindowNotFound(f"comparator {threshold} decides {'above' if start else 'below'} over "
+                                 f"{span * 1e3:.1f} mV from the nominal threshold")
+        inner, step = vin, 2 * step
+    while high - low > resolution:
+        vin = (low + high) / 2
+        if above(vin):
+            high = vin
+        else:
+            low = vin
+    return (low + high) / 2
+
+
 def find_step(convert, centre, threshold=1, retries=RETRIES, log=print):
     """Two outcomes 1 LSB apart about centre, the lower with R=0 and the upper with R=1, both flagged in cycle 1.
 

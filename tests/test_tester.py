@@ -5,7 +5,7 @@ import pytest
 
 from loop import LoopTester, convert
 from pigmet.codes import CYCLES, LSB_V, Conversion, nominal_input
-from pigmet.tester import (SPAN_V, FirstCycle, Outcome, Pair, WindowNotFound, code_step_lsb, find_step,
+from pigmet.tester import (SPAN_V, FirstCycle, Outcome, Pair, WindowNotFound, code_step_lsb, find_step, find_trip,
                            find_window, gap_lsb, line_deviation_lsb, line_error_lsb, solve_gain)
 
 GAIN, G_SMALL, TRANSFER, WINDOW = 1.97, 0.985, 0.99, 0.005
@@ -289,3 +289,31 @@ def test_tester_procedure_on_the_loop(offset_mv):
     conversions = [tester.conversion(vin, 0) for vin in inputs]
     assert solution.line_error_lsb(inputs / LSB_V, conversions) < 0.5
     assert line_error_lsb(inputs / LSB_V, conversions, 2.0) > 1.0
+
+
+# Trip point for the sweep
+
+@pytest.mark.parametrize("threshold", [1, 2])
+@pytest.mark.parametrize("offset_mv", [-30.0, -8.0, 0.0, 3.0, 25.0])
+def test_trip_point_follows_the_comparator(threshold, offset_mv):
+    offsets = [0.0, 0.0]
+    offsets[threshold - 1] = offset_mv * 1e-3
+    tester = LoopTester(vp_v=3.5e-3, offsets_v=offsets)
+    trip = find_trip(tester, threshold, log=quiet)
+    expected = (nominal_input(threshold) * TRANSFER + offsets[threshold - 1]) / TRANSFER
+    assert abs(trip - expected) < 0.5e-3
+    assert tester.full == 0
+
+
+@pytest.mark.parametrize("threshold", [1, 2])
+def test_trip_point_ignores_the_other_comparator(threshold):
+    # Comparator 2 moved far off changes nothing at comparator 1, and the other way round
+    offsets = [0.0, 0.0]
+    offsets[2 - threshold] = 30e-3
+    trip = find_trip(LoopTester(vp_v=3.5e-3, offsets_v=offsets), threshold, log=quiet)
+    assert abs(trip - nominal_input(threshold)) < 0.5e-3
+
+
+def test_trip_point_fails_beyond_its_span():
+    with pytest.raises(WindowNotFound):
+        find_trip(LoopTester(offsets_v=(-(SPAN_V + 5e-3), 0.0)), 1, log=quiet)
