@@ -7,7 +7,7 @@ import numpy as np
 
 from coresim import Step, environment, report, run_sessions, settle_amplifier
 
-STEPS_EACH_SIDE = 6
+STEPS_EACH_SIDE = 9
 PARTS_EACH_THRESHOLD = 2
 # room for the trip-point probes, each cut after cycle 1 at two periods
 SEARCH_CONVERSIONS = 4
