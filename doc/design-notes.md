@@ -326,29 +326,30 @@ The switch changes alone moved the final residue by at most 0.13 mV (ss_hot) and
 
 ## Whole converter
 
-The whole-converter benches (sweep, convert and power) run the transistor-level core with the sequencer in d_cosim. Each run first simulates the amplifier alone for 2 µs and then starts every converter transient from the settled common-mode loop. Figures below are schematic, from `signoff sim` runs whose folders under `build/signoff/` are named.
+The whole-converter benches (sweep, convert and power) run the transistor-level core with the sequencer in d_cosim. Each run first simulates the amplifier alone for 2 µs and then starts every converter transient from the settled common-mode loop. Figures below come from `signoff sim` runs whose folders under `build/` are named. Runs named in `build/lead/` simulate the extracted sub-ADC with every other block from its schematic, at Vr = 4.0 mV, the trim of a typical die (window bench, run win_tt). Earlier runs, named in `build/signoff/`, used the first sub-ADC schematic at Vr = 160 mV.
 
 **Output common mode after power-up.** The amplifier's switched-capacitor common-mode loop takes about 2.6 µs to settle inside the converter from a plain operating point, so the first cut held every transient in reset for 3 µs, worth five conversions. The benches now take the settled control node (CMCTRL) and the settled output common mode from the amplifier-alone transient, which costs about 4 CPU-s, and give them to the converter as initial conditions with a reset of two periods. Giving CMCTRL alone was not enough. At the operating point the amplifier is open loop in transfer, so its outputs sat at 1.465 V and charged the sense capacitors far from their settled voltage, and the first conversion of −100 mV decided S = −1 in cycle 1 where the second decided 0 (probe1, tt). With the output common mode given as well, the common mode was 806.3 mV at the first strobe against 804.8 mV settled, and the first conversion after reset matched the second in every decision and flag, with residues within 0.4 mV up to cycle 8 (probe2, tt, `PIGMET_INPUTS=-0.1,-0.1`).
 
 **Residue out of range during reset.** With SAMPLE high and XFER low in reset, every phi2 amplified with C1 at VCM, so the residue doubled until the amplifier saturated. Reset now holds XFER high too, so the loop alternates between track and transfer.
 
-**Fixed window search.** The first cut's convert bench tried ±2 mV about each nominal threshold, so it found no window where the window had moved (ss_cold flagged nothing from −153.5 to −149.5 mV). The tester procedure in `pigmet/tester.py` now looks for each window from the raw first-cycle outputs, as a production tester would. It starts at the nominal threshold, reads the comparator's own cycle-1 decision to know on which side the input lies, steps outwards by 3, 6, 12 and 24 mV up to ±42 mV (4σ of the first cut's offset spread at ss_cold), bisects down to 0.5 mV, and stops at the first input flagged in cycle 1. That input is converted again with the other FORCE_R, and moves inwards by 0.5 mV if the second conversion leaves the window. The results of the convert bench at each corner are below. At ss_hot comparator 2 was flagged with R = 1 but not with R = 0 at its nominal input, so the pair moved 0.5 mV inwards. At ss_cold both thresholds lie about 12 mV outside their nominal inputs. At ff_hot the thresholds lie about 9 mV inside them, and both comparators flip within 0.375 mV with no flag, so the bench fails there until the window opens.
+**Fixed window search.** The first cut's convert bench tried ±2 mV about each nominal threshold, so it found no window where the window had moved (ss_cold flagged nothing from −153.5 to −149.5 mV). The tester procedure in `pigmet/tester.py` now looks for each window from the raw first-cycle outputs, as a production tester would. It starts at the nominal threshold, reads the comparator's own cycle-1 decision to know on which side the input lies, steps outwards by 3, 6, 12 and 24 mV up to ±42 mV (4σ of the first cut's offset spread at ss_cold), bisects down to 0.5 mV, and stops at the first input flagged in cycle 1. That input is converted again with the other FORCE_R, and moves inwards by 0.5 mV if the second conversion leaves the window. With the reworked sub-ADC the convert bench gave the figures below. The windows lie 12 to 24 mV outside the nominal inputs (see Windows in the converter), well inside the search's span.
 
-| Corner | Run | Window pairs at | G | step_lsb | dc_error_lsb | Conversions |
-|---|---|---|---|---|---|---|
-| tt | conv_tt | −151.5, +151.5 mV | 1.9578 | 1.219 | 0.080 | 12.45 |
-| ss_cold | conv_sscold | −163.5, +163.5 mV | 1.9673 | 0.842 | 0.179 | 13.95 |
-| ss_hot | conv_sshot | −154.5, +152.0 mV | 1.9581 | 0.964 | 0.093 | 14.12 |
-| ff_cold | conv_ffcold | −151.5, +151.5 mV | 1.9559 | 1.098 | 0.094 | 12.45 |
-| ff_hot | conv_ffhot | none (no flag between −142.89 and −142.52 mV) | | | | 4.12 |
+| Corner | Run | Window pairs at | G | step_lsb | dc_error_lsb | Conversions | CPU-s of the parts |
+|---|---|---|---|---|---|---|---|
+| ff_hot | build/lead/conv_ff_hot | −163.5, +175.5 mV | 1.9525 | 0.958 | 0.021 | 12.20 | 80 and 92 |
+| ss_cold | build/lead/conv_ss_cold | −175.5, +175.5 mV | 1.9729 | 0.999 | 0.024 | 12.45 | 95 and 114 |
+
+The first sub-ADC's runs (conv_tt, conv_sscold, conv_sshot, conv_ffcold, conv_ffhot under `build/signoff/`) found no window pair at ff_hot, where both comparators flipped within 0.375 mV with no flag.
 
 **Adaptive conversions in one transient.** A search needs the first-cycle outcome of one conversion before it chooses the next input. The benches run ngspice in pipe mode, stop after each cycle's raw outputs, alter the piecewise-linear input, TEST and FORCE_R sources and resume. A probe that is not flagged is cut after cycle 1 by a reset pulse, so it costs two periods, and a flagged probe runs on to its end and becomes half of the pair. Separate transients in rounds would each pay the start-up and operating point and a two-period reset, about 18 CPU-s at ss_hot (27 CPU-s to a session's first stop, less 3.55 periods of transient at 6 CPU-s a period), against 12 CPU-s for a cut probe in a session, and a flagged probe would need another round to finish, so the stop-resume session was kept. The 24 stops of a conversion cost little: 189 CPU-s for 2.23 conversions in a session against 172 CPU-s for the same deck in one batch transient (probe1 and a copy of its deck, at different loads on this machine).
 
-**Window in the converter wider than on the window bench.** With the replica's ready NAND scaled by 21, the window bench read Vp = 3.8 mV at tt, but in the converter both comparators flagged over 12 mV or more, a half-width of about 6 mV, and comparator 1's window ran past the sweep's lower end. A probe of the ready edges showed that a shift of 10 ps between the comparator's and the replica's ready edges is enough, because τ is about 24 ps. Window-bench runs with other residue sources showed the cause: with 10 kΩ and 0.3 pF a side the thresholds moved to ±174 mV and Vp to 5.2 mV, so the comparators' kickback into the residue node sets both. The amplifier's output is a weaker source than the bench's 1 kΩ and 1 pF. The replica's ready NAND is now scaled by 23, which puts the window bench at 2.3 to 2.7 mV at tt (21 gave 3.8 mV, 25 gave 1.2 mV, 28 closed the window), and the sweep now reaches ±9 LSB around each threshold. The bench's residue source must be made to model the amplifier's output, and the kickback must be matched or reduced, with the replica rework.
+**Windows in the converter (open).** The converter's own first-cycle windows differ from the window bench's. At tt the sweep (build/lead/sweep3_tt) found comparator 1's trip point at −172.3 mV and comparator 2's at +175.9 mV, with 10 and 9 flagged inputs 1 LSB apart, a full width of about 11 mV. The window bench on the same extracted sub-ADC (build/lead/win_tt) puts the trip points at −140.9 and +143.8 mV with 2Vp of 7.2 and 6.5 mV. The cycle-1 residue at the strobe is t·VIN within 0.2 % (−170.1 mV for −172 mV, build/lead/res_tt), and its common mode is 0.797 V, so neither a transfer error nor the common mode explains the shift. Driving the window bench through the amplifier's impedance in amplify instead of hold moved its trip points by 1.4 mV and Vp by 0.4 mV (scratch copy of the bench, build/lead/exp_amp). About 1 ns after the clock edge that follows the strobe, the output steps by 17 to 50 mV when phase 2 ends, while the slowest decisions still regenerate, but that step points the wrong way to explain an outward shift. The first sub-ADC showed the same ratio of about 1.6 between the converter's and the bench's window widths. The cause is not found. The sweep and the tester procedure find each window from the converter's own outputs, so the thresholds' 20 to 25 mV shift stays within the loop's redundancy and within the tester's ±42 mV search.
 
 **Flip point inside the window.** The comparators' own decisions inside a window are replaced by R, and in the converter they fell almost all one way, so their flip sat at one edge of the window and flags 6.5 mV from it counted as misses. The sweep now places the flip between the unflagged decisions, which are the ones the converter uses, and counts a flag as a miss when it lies more than 6 mV from that point.
 
-**Stray first-cycle flag (open).** At tt the DC input of −220 mV was flagged by comparator 1 in cycle 1 with its residue at −217.8 mV, 68 mV from the threshold, in the conversion that followed −450 mV back to back (conv_tt, part lower). R was 0 there, so the code was not changed, but a flagged decision with R = 1 would have been. The same input at ss_hot was not flagged in cycle 1 (conv_sshot). The sub-ADC's flag path must explain this.
+**Sweep centred on the nominal inputs.** With the reworked sub-ADC the sweep at ±6 LSB about the nominal inputs found no window at all at tt (build/lead/sweep_tt), because the trip points had moved about 20 mV outwards. Each part of the sweep now first finds its comparator's trip point from probes cut after cycle 1 (two periods each), as a tester would, and sweeps about it on the nominal grid. The window reached about 8 mV past the trip point on one side, so the sweep covers 9 LSB either side (build/lead/sweep3_tt, sweep4_tt).
+
+**Stray first-cycle flag.** With the first sub-ADC, the DC input of −220 mV at tt was flagged by comparator 1 in cycle 1 with its residue at −217.8 mV, 68 mV from the threshold, in the conversion that followed −450 mV back to back (conv_tt, part lower). With the reworked sub-ADC the same order, −450, −220, −450 and −220 mV, gave no first-cycle flag (build/lead/stray_tt). Comparator 2 flagged cycle 12 of both −220 mV conversions at residues of +185 and +189 mV, 10 to 15 mV from its first-cycle trip point. The calibration engine is to take gaps from cycles 1 to 4 only, and no bench measures the windows of later cycles yet.
 
 **Simulation time.** A conversion took about 90 s at first. KLU and a 1 ns output step, which no longer caps the internal step, brought it to about 35 s on an idle core. With other work on the machine a conversion took about 40 to 85 CPU-s in the runs below (demo, conv_tt, conv_sshot, sweep_tt), so the benches are limited by conversions, not by time. Each bench prints the conversions it simulated (simulated time over 600 ns, resets included), and each part of a bench stops with an error before it passes its limit.
 
