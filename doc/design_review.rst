@@ -169,22 +169,24 @@ run that covers it, and a row that is still missed keeps its pending line with i
      - high
      - A fit that does not converge, has no finite covariance or an uncertainty above a tenth of
        Vp fails, and the bench gives each level enough decisions for that at 1.5 mV.
-     - tests/test_window.py; window rows
+     - tests/test_window.py (too few decisions fail, enough pass at 1.5 mV); window rows
    * - D5
      - A flag file cut to 80 % still gave a Vp, and a partial last conversion or a repeated
        RAW_FIRST were accepted.
      - medium
      - Expected counts are checked, and short or garbled input fails.
      - tests/test_codes.py (partial conversion, repeated first, garbled levels),
-       tests/test_coresim.py (short residue file), tests/test_window.py (short flag file)
+       tests/test_coresim.py (short residue file), tests/test_window.py (garbled input); the
+       window bench checks each batch's decision count and levels
    * - D6
      - Swapped f1 and f2, a wrong pick of the worst point and a solve that claims both thresholds
        survived the tests, and a wrong sign of β changed only one unit test.
      - medium
      - Tests with flags at known cycles, unequal values in both orders, and β against a known
        answer.
-     - tests/test_codes.py, tests/test_tester.py, tests/test_window.py; a mutation run (see the
-       design notes, Tests against planted mistakes)
+     - tests/test_codes.py, tests/test_tester.py, tests/test_sweep.py, tests/test_window.py;
+       tests/mutations.py (run by make test) plants a wrong sign of β, f1 and f2 swapped at each
+       place where they are read, a truncated raw stream and a halved window in copies
    * - D7
      - The hold recovery, C1's bottom plate moving from the DAC level onto the output, was not
        benched and took 30.5 ns at ss_hot.
@@ -225,8 +227,12 @@ run that covers it, and a row that is still missed keeps its pending line with i
        source read the window narrower than the converter.
      - high
      - The tester searches each first-cycle window from the raw flags over ±42 mV, coarse to
-       fine. The window bench drives the residue from the amplifier's own output.
-     - function_corners and code_step at every corner; tests/test_tester.py (moved windows)
+       fine, and the sweep centres on each trip point found the same way. The window bench drives
+       the residue through the amplifier's hold impedance, fitted from the amplifier and MDAC at
+       each corner.
+     - function_corners and code_step at every corner; tests/test_tester.py (moved windows,
+       trip points). The agreement of bench and converter at tt is not reached and is pending
+       (window-bench-agreement)
    * - D13
      - Two pending reasons were not true to the last run.
      - low
@@ -241,8 +247,8 @@ run that covers it, and a row that is still missed keeps its pending line with i
      - A replica many times a slice's width kicks VRP, VRN and VCM, which is also the MDAC's zero
        level.
      - high
-     - The replica is two unit copies (M = 2), each replica input carries M times a slice's
-       decoupling, and its reference pair has a common-mode node of its own.
+     - The replica is two unit front ends (M = 2), each replica input carries 2 pF against a
+       tap's 1 pF, and its reference pair comes from a ladder of its own, off VCM.
      - window_vp, window_mismatch, function_corners
    * - D16
      - A noise factor of 3 still gives 7.5e-8 V² at 125 °C against 6e-8 allowed.
