@@ -411,7 +411,9 @@ def trim(bench, centres):
     else:
         raise SystemExit(f"window: every scanned Vr down to {TRIM_LOW * 1e3:.0f} mV flags the target levels")
     if high is None:
-        raise SystemExit(f"window: Vr = {TRIM_START * 1e3:.0f} mV does not open the window to the target")
+        print(f"window: Vr = {TRIM_START * 1e3:.0f} mV does not open the window to the target, "
+              f"so the die fails its trim", flush=True)
+        return None
     low, low_fraction = vr, fraction
 
     # bisect while the bracket is wide, then interpolate on fuller counts
@@ -438,7 +440,10 @@ def trim(bench, centres):
 
 
 def measure(bench, centres, vr):
-    """Flags around each trip point: a survey, then dense levels across each edge found."""
+    """Flags around each trip point: a survey, then dense levels across each edge found.
+
+    Returns the levels and flags of each comparator, and for each whether its window is closed,
+    that is, no decision of the survey was flagged."""
     survey = np.arange(-SURVEY_SPAN, SURVEY_SPAN + SURVEY_PITCH / 2, SURVEY_PITCH)
     # levels are rounded to 0.1 uV, as the source takes them, so repeats compare equal
     levels = np.round(np.concatenate([centre + survey for centre in centres]), 7)
@@ -473,15 +478,18 @@ def measure(bench, centres, vr):
         level, flag = level[order], flag[order]
         inside = np.flatnonzero(flag)
         if inside.size == 0:
-            raise SystemExit(f"window: comparator {column + 1} never flagged within "
-                             f"{SURVEY_SPAN * 1e3:.0f} mV of its trip point")
+            print(f"window: comparator {column + 1} never flagged within {SURVEY_SPAN * 1e3:.1f} mV of its "
+                  f"trip point at Vr = {vr * 1e3:.2f} mV", flush=True)
+            edges.append(None)
+            continue
         if inside[0] == 0 or inside[-1] == level.size - 1:
             raise SystemExit(f"window: comparator {column + 1} flags at the end of the extended survey")
         edges.append([level[inside[0]] - SURVEY_PITCH / 2, level[inside[-1]] + SURVEY_PITCH / 2])
 
     # dense passes across the edges of each window still short of precision
     across = np.arange(-EDGE_SPAN, EDGE_SPAN + EDGE_PITCH / 2, EDGE_PITCH)
-    windows = [None, None]
+    closed = [edge is None for edge in edges]
+    windows = [False if shut else None for shut in closed]
     for _ in range(EDGE_PASSES):
         open_columns = [column for column in range(2) if windows[column] is None]
         if not open_columns:
@@ -514,7 +522,7 @@ def measure(bench, centres, vr):
                     edges[column] = (rough.low, rough.high)
                 except ValueError:
                     pass
-    return records
+    return records, closed
 
 
 def stored_network(path, corner):
@@ -559,11 +567,14 @@ def main():
         bench.condition(TRIM_VDD, TRIM_TEMP)
         centres = locate(bench, 0.0)
         vr = trim(bench, centres)
-        print(f"vr_trim_mv = {vr * 1e3:.3f}")
+        if vr is None:
+            vr = TRIM_START
+        else:
+            print(f"vr_trim_mv = {vr * 1e3:.3f}")
 
         # measure at the corner
         bench.condition(vdd, temp)
-        records = measure(bench, centres, vr)
+        records, closed = measure(bench, centres, vr)
         cpu = bench.close()
     except BaseException:
         bench.abort()
@@ -579,8 +590,14 @@ def main():
                                 np.concatenate([r[1] for r in records])]),
                delimiter=",", header="level_v,comparator,flag", fmt=["%.7f", "%d", "%d"], comments="")
 
+    # A closed window is a Vp of zero, which fails its row; no width is given for the pair then,
+    # so that a closed window can never pass the mismatch row's upper limit.
     windows = []
     for column, (level, flag) in enumerate(records):
+        if closed[column]:
+            print(f"window: comparator {column + 1} closed, no decision flagged in {level.size}", flush=True)
+            print("vp_mv = 0.000")
+            continue
         try:
             window = fit_window(level, flag, expected=THRESHOLDS[column])
         except ValueError as error:
@@ -590,6 +607,9 @@ def main():
               f"{window.samples} decisions on {window.levels} levels", flush=True)
         print(f"vp_mv = {window.vp * 1e3:.3f}")
         windows.append(window)
+    if any(closed):
+        print("window: no widest 2Vp, because a window is closed", flush=True)
+        return
     width = widest_width(windows)
     print(f"window: widest 2Vp {width * 1e3:.3f} mV against 14 mV, and 8 mV for the stretch goal", flush=True)
     print(f"width_mv = {width * 1e3:.3f}")

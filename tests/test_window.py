@@ -228,7 +228,8 @@ def test_measure_recovers_the_window():
     fake = FakeBench()
     centres = bench_module.locate(fake, 0.0)
     vr = bench_module.trim(fake, centres)
-    records = bench_module.measure(fake, centres, vr)
+    records, closed = bench_module.measure(fake, centres, vr)
+    assert closed == [False, False]
     for column, (level, flag) in enumerate(records):
         window = fit_window(level, flag, expected=(-0.15, 0.15)[column])
         assert window.vp == pytest.approx(fake.vp(vr), abs=0.4e-3)
@@ -239,5 +240,13 @@ def test_trim_fails_with_swapped_flags():
     bench_module = load_bench_module()
     fake = FakeBench(swap=True)
     centres = bench_module.locate(fake, 0.0)
-    with pytest.raises(SystemExit):
-        bench_module.trim(fake, centres)
+    assert bench_module.trim(fake, centres) is None
+
+
+def test_swapped_flags_read_as_closed_windows():
+    print("measuring with F1 and F2 swapped at the top of the trim range")
+    bench_module = load_bench_module()
+    fake = FakeBench(swap=True)
+    centres = bench_module.locate(fake, 0.0)
+    _, closed = bench_module.measure(fake, centres, bench_module.TRIM_START)
+    assert closed == [True, True]

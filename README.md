@@ -35,26 +35,28 @@ The analog leaves are hand-written SPICE subcircuits in `cells/`, and `cells/pig
 
 ## Results
 
-These are the figures of the sign-off rows from the CI run of 2026-12-20 (`signoff run signoff/pigmet.toml`, verdict SIGNOFF OPEN), on the schematic at each corner of the locked limits. No layout is drawn yet, so no figure is extracted, and no figure comes from a model yet.
+These are the figures of the sign-off rows from the CI run of 2026-12-20 (`.ci/run` on a clean clone, `signoff run` of both configurations), at the corners of the locked limits. The sub-ADC is simulated from its extracted layout in every bench; the other blocks are simulated from their schematics, because they are not drawn yet. No figure comes from a model yet. Worst is the value nearest its limit over the five corners, and over 20 mismatch samples at ss_cold and ss_hot for the mismatch rows.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| window_vp (window.vp_mv) | 1.5 to 6 mV | 2.32 and 2.73 mV | ss_cold 7.77 mV, ff_hot no flag | pending |
-| window_mismatch (window.width_mv, 20 samples) | ≤ 14 mV at ss_cold, ss_hot | | ss_cold 12.5 to 19.9 mV, ss_hot 3.0 to 8.0 mV, 8 of 40 samples ran off the staircase | pending |
-| ota_gain (ota.gain_db) | 37 to 43 dB at tt | 40.45 dB | | met |
-| ota_phase_margin (ota.pm_deg, lowest of amplify, transfer, hold) | ≥ 60° | 82.0° | ff_cold 80.7° | met |
-| cmfb_phase_margin (ota.cm_pm_deg) | ≥ 60° | 83.5° | ss_cold 76.7° | met |
-| residue_settling (settle.time_ns) | ≤ 25 ns | 20.6 ns | ss_hot 26.8 ns | pending |
-| cm_startup (startup.cm_error_mv) | ≤ 20 mV | 10.2 mV | ff_hot 22.8 mV | pending |
-| function_typical (sweep.misses) | 0 at tt | 0 | | met |
-| function_corners (convert.dc_error_lsb) | ≤ 2 LSB | 0.06 LSB | no window pair at ss_cold and ff_hot, no step pair at ss_hot and ff_cold | pending |
-| code_step (convert.step_lsb) | 0 to 2 LSB | 1.13 LSB | as function_corners | pending |
-| power (power.power_mw) | ≤ 1.3 mW at tt | transistors 0.629 mW, logic not yet reported | | pending |
-| model_agreement, calibrated_sndr, logic_bench, logic_reset, flow_violations, flow_slack | | not built | | pending |
+| Row | Limit | tt | Worst (corner) | Netlist | Status |
+|---|---|---|---|---|---|
+| window_vp (window.vp_mv) | 1.5 to 6 mV | 3.24 and 3.59 mV | 2.37 mV (ss_hot) | sub-ADC extracted | met |
+| window_mismatch (window.width_mv) | ≤ 14 mV, every sample | | 11.69 mV (ss_cold, sample 10) | sub-ADC extracted | met |
+| window_mismatch_stretch | ≤ 8 mV, every sample | | 11.69 mV (ss_cold, sample 10), 11 of 40 samples above 8 mV | sub-ADC extracted | stretch, not met |
+| residue_settling (settle.time_ns) | ≤ 25 ns | 14.52 ns | 20.89 ns (ss_hot) | schematic | met |
+| ota_phase_margin (ota.pm_deg) | ≥ 60° | 69.5° | 66.1° (ss_cold) | schematic | met |
+| cmfb_phase_margin (ota.cm_pm_deg) | ≥ 60° | 73.3° | 71.7° (ss_hot) | schematic | met |
+| ota_gain (ota.gain_db) | 37 to 43 dB at tt | 40.02 dB | | schematic | met |
+| cm_startup (startup.cm_error_mv) | ≤ 20 mV | 1.21 mV | 4.98 mV (ff_hot) | schematic | met |
+| function_typical (sweep.misses) | 0 at tt | 0 | | sub-ADC extracted | met |
+| function_corners (convert.dc_error_lsb) | ≤ 2 LSB | 0.045 LSB | 0.112 LSB (ss_hot) | sub-ADC extracted | met |
+| code_step (convert.step_lsb) | 0 to 2 LSB | 1.038 LSB | 0.81 and 1.038 LSB (ff_cold, tt) | sub-ADC extracted | met |
+| switch_stress (settle.switch_margin_mv, the project's own row) | ≥ 0 mV | −4.5 mV | −5.78 mV (ss_cold) | schematic | pending, three attempts in doc/attempts |
+| power (power.power_mw) | ≤ 1.3 mW at tt | transistors 1.028 mW, logic not yet reported | | sub-ADC extracted | pending |
+| model_agreement, calibrated_sndr, logic_bench, logic_reset, flow_violations, flow_slack | | not built | | | pending |
 
-The window rows come from the window bench, whose 1 kΩ and 1 pF residue source reads the window narrower than the converter shows. In the sweep at tt, each comparator flagged 7 inputs 1 LSB apart, so the window in the converter is about 8 mV wide. The convert bench at tt solved G = 1.957 from four window pairs. Its fixed search, ±2 mV around the nominal threshold, finds no window where the window has moved or closed at the corners. The table in `build/signoff/pigmet/spec/table.md` of a run gives every row with its worst corner.
+The drawn sub-ADC passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and meets window_vp on its own at tt, ss_cold and ff_hot (`signoff/pigmet_subadc.toml`, SIGNOFF PASS). Its area is 18,803 µm² and its wiring capacitance 1,280 fF. Both planted faults are caught: the crossed quad unit fails LVS, and the cross-wired flags fail window_vp.
 
-The rows that are not met, and the parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+The converter's own first-cycle windows are wider than the window bench's and lie 12 to 42 mV outside the nominal inputs (at tt the sweep flagged 10 inputs 1 LSB apart at each threshold, about 1.6 times the bench's 2Vp). The tester procedure finds them from the converter's outputs, but at ff_cold comparator 2's window pair lay at +193.5 mV, at the end of the search's ±42 mV span. This is listed in `signoff/pending` with the other open items and the parts of the specification that are not built yet, and CI prints that list.
 
 ## Using it
 
@@ -62,10 +64,12 @@ The project needs these tools, all of which are on the machine that CI runs on:
 
 | Tool | Use |
 |---|---|
-| `signoff` | The project's sign-off command. It runs every bench at every corner of the locked limits and judges each figure. Only a run that ends in SIGNOFF PASS is signed off |
+| `signoff` | The project's sign-off command. It runs every bench at every corner of the locked limits, checks the drawn sub-ADC and judges each figure. Only a run that ends in SIGNOFF PASS is signed off |
 | ngspice 45 with d_cosim | Every simulation |
 | Verilator | The sequencer inside ngspice (`make cosim`) |
-| Python 3 with numpy, scipy and pytest | Benches' measurement code and the tester procedure in `pigmet/` |
+| Magic and Netgen | Drawing the sub-ADC from the kit's device generators, its extraction and LVS |
+| KLayout | The kit's DRC deck and the layout plot |
+| Python 3 with numpy, scipy, pytest and matplotlib | The benches' measurement code, the tester procedure in `pigmet/` and the plots |
 
 You run the checks with the project's test command:
 
@@ -73,7 +77,15 @@ You run the checks with the project's test command:
 make test
 ```
 
-It builds the d_cosim library, runs the pytest suite and then `signoff run signoff/pigmet.toml`. `make` alone converts the test-mode inputs of the convert bench at typical and prints each conversion's input, raw code, flags and decisions.
+It builds the d_cosim library and the sub-ADC layout, runs the pytest suite and the planted mistakes of `tests/mutations.py`, and then `signoff run` on both configurations: `signoff/pigmet_subadc.toml` judges the drawn sub-ADC alone (DRC, LVS, extraction and its window), and `signoff/pigmet.toml` judges the whole macro with the extracted sub-ADC. `make` alone converts a few DC inputs at typical in test mode and prints each conversion's raw code, flags, decisions and residues, in one to two minutes on 8 cores.
+
+| Target | What it does |
+|---|---|
+| `make` | Converts the inputs of DEMO_INPUTS at tt and prints them |
+| `make layout` | Draws the sub-ADC (build/layout/pigmet_subadc.gds) |
+| `make network` | Refits the amplifier's hold impedance at every corner into benches/amplifier_network.json, which the sub-ADC's own configuration reads |
+| `make mutations` | Plants the listed mistakes in copies of the measurement code and says which the tests catch |
+| `make sweep-wide` | Sweeps WIDE_STEPS LSB either side of each trip point at typical |
 
 To run one bench at one corner while designing, use `signoff sim signoff/pigmet.toml BENCH --corner tt`. Its folder under `build/signoff/` keeps the deck and the log of each run.
 
@@ -83,15 +95,32 @@ With TEST high, every flag takes FORCE_R as its R, and the raw decisions of each
 
 The procedure in `pigmet/tester.py` works as follows:
 
-1. Inputs in each first-cycle window are found from the raw flags.
-2. Each of them is converted with FORCE_R at 1 and at 0. The code with R = 1 less the code with R = 0 is the foreground β.
-3. G is solved so that the mean β of the pairs at both thresholds is zero, with each code rebuilt as Σ S(k)·G^−k.
-4. The code step at −1/4 and the DC codes are then judged on conversions that the solve did not use.
+1. Vr is trimmed at 27 °C and 1.62 V so that the flag count either side of each trip point gives Vp near 3.5 mV (the window bench carries this step out on the sub-ADC).
+2. Each first-cycle window is found from the raw outputs. A probe starts at the nominal input, steps outwards by 3, 6, 12 and 24 mV up to ±42 mV on the side that the comparator's own decision points to, and bisects to 0.5 mV. A probe that is not flagged is cut after cycle 1.
+3. The flagged input is converted with FORCE_R at 1 and at 0. The code with R = 1 less the code with R = 0 is the foreground β.
+4. G is solved so that the mean β of the pairs at both thresholds is zero, with each code rebuilt as Σ S(k)·G^−k.
+5. The code step at −1/4 and the DC codes are then judged on conversions that the solve did not use.
+
+## Layout
+
+![Sub-ADC layout](doc/plots/layout.png)
+
+The sub-ADC is drawn by `layout/pigmet_subadc.tcl`, one Magic script that places the kit's device generators and paints every wire at coordinates written in it. Each comparator's input quad is a common-centroid row with dummies, and the four front ends (slice 1, the replica's two, slice 2) stand in one row with one strobe track. The plot comes from `doc/plots/layout.py`.
 
 ## Simulation time
 
-One conversion of the whole converter takes about 35 s of CPU time at typical on an idle core. This was measured with a run of three conversions, which took 194 s for 3.46 µs of simulated time. When every core is busy, a conversion takes about 55 s. The sweep runs 38 conversions in two transients side by side, each with a 3 µs reset. The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 2775 s, 46 minutes, of which the spec check took 2641 s. The sweep sets the length of the run.
+A conversion of the whole converter takes 14 to 17 CPU-s (build/lead/sweep4_tt, conv_ff_hot, conv_ss_cold). Each whole-converter bench counts the conversions it simulates, resets and probes cut after cycle 1 included, prints the count and stops before its limit.
+
+| Bench | Corners | Parts side by side | Conversions a run | Limit a part |
+|---|---|---|---|---|
+| sweep | tt | 4 | 49.9 (sweep4_tt) | 14 |
+| convert | every corner | 2 | 12.2 to 12.5 (conv_ff_hot, conv_ss_cold) | 9 |
+| power | tt | 1 | 2.23 | 3 |
+
+The three benches simulate about 115 conversions a CI run, and at most 149 at their limits, against the 180 allowed. The window bench takes about 45 to 50 CPU-s a run, trim included, and runs at five corners, 40 mismatch samples, three corners of the sub-ADC's own configuration and the planted flag swap.
+
+CI_TIME_PLACEHOLDER
 
 ## Documents
 
-The design review of the plan and the cases that cover each finding are in `doc/design_review.rst`. Design failures met while building, with their causes and fixes, are in `doc/design-notes.md`.
+The design review of the plan and of the first landing, with the cases that cover each finding, is in `doc/design_review.rst`. Design failures met while building, with their causes and fixes, are in `doc/design-notes.md`. Rows that stayed unmet after three recorded attempts are in `doc/attempts/`.

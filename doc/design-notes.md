@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first cut of the converter, with its cause and the fix. Figures are from schematic simulations at typical unless a corner is named.
+Each entry is a failure met while building the converter, with its cause and the fix. Each figure names the run that made it and whether it comes from the schematic or from the extracted sub-ADC.
 
 ## Sub-ADC
 
@@ -351,12 +351,12 @@ The first sub-ADC's runs (conv_tt, conv_sscold, conv_sshot, conv_ffcold, conv_ff
 
 **Stray first-cycle flag.** With the first sub-ADC, the DC input of −220 mV at tt was flagged by comparator 1 in cycle 1 with its residue at −217.8 mV, 68 mV from the threshold, in the conversion that followed −450 mV back to back (conv_tt, part lower). With the reworked sub-ADC the same order, −450, −220, −450 and −220 mV, gave no first-cycle flag (build/lead/stray_tt). Comparator 2 flagged cycle 12 of both −220 mV conversions at residues of +185 and +189 mV, 10 to 15 mV from its first-cycle trip point. The calibration engine is to take gaps from cycles 1 to 4 only, and no bench measures the windows of later cycles yet.
 
-**Simulation time.** A conversion took about 90 s at first. KLU and a 1 ns output step, which no longer caps the internal step, brought it to about 35 s on an idle core. With other work on the machine a conversion took about 40 to 85 CPU-s in the runs below (demo, conv_tt, conv_sshot, sweep_tt), so the benches are limited by conversions, not by time. Each bench prints the conversions it simulated (simulated time over 600 ns, resets included), and each part of a bench stops with an error before it passes its limit.
+**Simulation time.** A conversion took about 90 s at first. KLU and a 1 ns output step, which no longer caps the internal step, brought it to about 35 s on an idle core, and with the first sub-ADC a conversion took about 40 to 85 CPU-s with other work on the machine (runs demo, conv_tt, conv_sshot, sweep_tt under `build/signoff/`). With the reworked sub-ADC, extracted, a conversion takes 14 to 17 CPU-s (build/lead/sweep4_tt, conv_ff_hot, conv_ss_cold, with four to eight other ngspice runs on the machine). Which change of the sub-ADC brought the difference was not studied. The benches are limited by conversions, not by time. Each bench prints the conversions it simulated (simulated time over 600 ns, resets and cut probes included), and each part of a bench stops with an error before it passes its limit.
 
-| Bench | Corners | Parts side by side | Conversions a run | Limit | CPU-s at tt |
+| Bench | Corners | Parts side by side | Conversions a run | Limit a part | CPU-s of the parts at the named corner |
 |---|---|---|---|---|---|
-| sweep | tt | 4 | 38.90 (sweep_tt) | 44 | 3302 |
-| convert | every corner | 2 | 12.45 at tt (conv_tt), 14.12 at ss_hot (conv_sshot) | 18 | 1012 |
-| power | tt | 1 | 2.23 (power_tt) | 3 | 180 |
+| sweep | tt | 4 | 49.90 (sweep4_tt) | 14 | 764 |
+| convert | every corner | 2 | 12.20 at ff_hot (conv_ff_hot), 12.45 at ss_cold (conv_ss_cold) | 9 | 172 and 209 |
+| power | tt | 1 | 2.23 | 3 | |
 
-With at most 18 conversions a corner the three benches stay within 137 conversions a CI run. The CPU figures are the user time of `signoff sim` for the whole bench on this machine with three other workers, the sweep with two parts at a time (`PIGMET_JOBS=2`).
+At their limits (9 a part for the convert bench, 14 a part for the sweep, 3 for the power bench) the three benches stay within 149 conversions a CI run, against the 180 allowed.
