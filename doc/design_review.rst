@@ -51,7 +51,9 @@ is not met yet is on the pending list with its figure.
        0.1 % of 20-sample runs. An offset near −Vr closes the window silently.
      - high
      - Vr about 160 mV, replica offset σ ≤ 5 mV, Vp ≤ 3.5 mV at the slow corners. A comparator
-       that never flags gives no value, so its run fails.
+       that never flags gives no value, so its run fails. (Superseded by D2 and D3: Vr is now a
+       few millivolts, trimmed per die, and a closed window reads as Vp = 0 with no width, which
+       fails both window rows.)
      - window_mismatch, window_vp (minimum 1.5 mV)
    * - R6
      - Random R inside a window raises the raw code by the gap (3 to 5 LSB), so a 13-point sweep in

@@ -74,7 +74,7 @@ Run once from a scratch configuration (build/crossed.toml, not part of the proje
 
 ### Planted fault
 
-With tests/faults/swapped_flags.patch applied to a copy (build/faultcopy), the bench at tt exits with "Vr = 30 mV does not open the window to the target" and prints no vp_mv (build/faultcopy/build/fault_tt), so window_vp turns from met (build/w9_tt) to failed.
+The flag swap is planted in both the schematic and the layout script (F1 and F2 cross-wired, and their port labels on the other slice's riser), because the macro's configuration simulates the extracted sub-ADC. The first CI run of this round planted it in the schematic only, and the extracted layout, unchanged, kept window_vp met, so the fault was not caught. The sign-off's faults check also counts a run that gives no value as an error, not as a fail, and the bench first stopped with "Vr = 30 mV does not open the window to the target" and no vp_mv. A die that no Vr opens now fails its trim with that message and is measured at Vr = 30 mV, where each comparator's flag column carries the other comparator's flags and no decision within 9 mV of its trip point is flagged. A closed window is printed as vp_mv = 0, which fails window_vp, and no width_mv is printed for a sample with a closed window, so that the mismatch row, which has only an upper limit, never passes on it. With the patch applied to a copy and its layout rebuilt, the bench at tt printed vp_mv = 0 for both comparators after 91 decisions and 24 CPU-s (build/ftt), against 3.59 and 3.24 mV without it (CI run).
 
 ### Decision time
 
