@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pigmet.codes import CYCLES, RAW_COLUMNS, split_conversions, to_bits  # noqa: E402
+from pigmet.pipe import error_lines, exchange, process_cpu  # noqa: E402
 from pigmet.tester import FirstCycle, Outcome  # noqa: E402
 
 PERIOD = 50e-9
@@ -77,11 +78,6 @@ def run_ngspice(folder, deck_name):
         raise SystemExit(f"ngspice failed in {folder / deck_name}: {errors[:2] or done.returncode}")
     finished = os.times()
     return output, finished.children_user - started.children_user
-
-
-def error_lines(output):
-    pattern = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|aborted", re.IGNORECASE)
-    return [line.strip() for line in output.splitlines() if pattern.search(line)]
 
 
 def settle_amplifier(env):
@@ -270,27 +266,8 @@ option klu
     def send(self, commands):
         """Send commands and return ngspice's answer up to a marker echoed after them."""
         self.marker += 1
-        mark = f"@@{self.part}:{self.marker}"
-        for command in commands:
-            self.process.stdin.write(command + "\n")
-        self.process.stdin.write(f"echo {mark}\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.flush()
-                raise SystemExit(f"{self.part}: ngspice stopped; see {self.folder}/core.log")
-            self.log.write(line)
-            text = line.strip()
-            if text == mark:
-                break
-            lines.append(text)
-        errors = error_lines("\n".join(lines))
-        if errors:
-            self.log.flush()
-            raise SystemExit(f"{self.part}: ngspice reported {errors[:2]}; see {self.folder}/core.log")
-        return lines
+        return exchange(self.process, self.log, commands, f"@@{self.part}:{self.marker}", self.part,
+                        f"{self.folder}/core.log")
 
     def schedule(self, name, when, value):
         """Move one source to a new level with a real edge at `when`."""
@@ -347,8 +324,7 @@ option klu
 
     def cpu(self):
         """CPU seconds of the running ngspice so far."""
-        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
-        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        return process_cpu(self.process.pid)
 
     def begin(self, step):
         """Schedule the input and pins of a conversion after a reset and return its start."""

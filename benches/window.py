@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from pigmet.pipe import error_lines, exchange, process_cpu  # noqa: E402
 from pigmet.window import fit_impedance, fit_window, sample_at_strobes, widest_width  # noqa: E402
 
 PERIOD = 50e-9
@@ -62,16 +63,6 @@ def environment():
     if missing:
         raise SystemExit(f"run this through signoff: {', '.join(missing)} not set")
     return {name: os.environ[name] for name in names}
-
-
-def error_lines(output):
-    pattern = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|aborted", re.IGNORECASE)
-    return [line.strip() for line in output.splitlines() if pattern.search(line)]
-
-
-def process_cpu(pid):
-    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
-    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
 def amplifier_network(env):
@@ -257,27 +248,8 @@ save strobe level f1 f2 d1 d2
 
     def send(self, commands):
         self.marker += 1
-        mark = f"@@window:{self.marker}"
-        for command in commands:
-            self.process.stdin.write(command + "\n")
-        self.process.stdin.write(f"echo {mark}\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.flush()
-                raise SystemExit(f"window: ngspice stopped, see {self.folder}/window.log")
-            self.log.write(line)
-            text = line.strip()
-            if text == mark:
-                break
-            lines.append(text)
-        errors = error_lines("\n".join(lines))
-        if errors:
-            self.log.flush()
-            raise SystemExit(f"window: ngspice reported {errors[:2]}, see {self.folder}/window.log")
-        return lines
+        return exchange(self.process, self.log, commands, f"@@window:{self.marker}", "window",
+                        f"{self.folder}/window.log")
 
     def condition(self, vdd, temp):
         """Move supply and temperature; the mismatch sample is kept across the reset."""
