@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pigmet.pipe import error_lines, exchange, process_cpu  # noqa: E402
+from pigmet.pipe import abort, error_lines, exchange, finish  # noqa: E402
 from pigmet.window import fit_impedance, fit_window, sample_at_strobes, widest_width  # noqa: E402
 
 PERIOD = 50e-9
@@ -53,6 +53,14 @@ DECISION_LIMIT = 600
 # tolerance is tightened about a hundredfold. The default let the ready edges wander by 10 to
 # 60 ps from one decision to the next.
 TRAN_OPTIONS = "option chgtol=1e-16"
+
+# 20 MHz clock through 50 ohm and an inverter pair of kit-cell size
+STROBE_DRIVER = f"""VCK ck 0 pulse(0 {{vdd}} {PERIOD - 0.5e-9:.4g} 0.5n 0.5n {PERIOD / 2 - 0.5e-9:.4g} {PERIOD:.4g})
+RCK ck ck1 50
+XCKN1 ck2 ck1 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XCKP1 ck2 ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCKN2 strobe ck2 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XCKP2 strobe ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58"""
 
 AC_POINTS = "dec 10 1e6 1e11"
 
@@ -214,12 +222,7 @@ VRN rn 0 {VCM}
 RRN rn vrn 50
 
 * strobe: 20 MHz clock through 50 ohm and an inverter pair of kit-cell size
-VCK ck 0 pulse(0 {{vdd}} {PERIOD - 0.5e-9:.4g} 0.5n 0.5n {PERIOD / 2 - 0.5e-9:.4g} {PERIOD:.4g})
-RCK ck ck1 50
-XCKN1 ck2 ck1 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XCKP1 ck2 ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCKN2 strobe ck2 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XCKP2 strobe ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+{STROBE_DRIVER}
 
 * residue: the level steps in the middle of phi2 with one noise draw a decision
 VLEVEL level 0 PWL(0 0)
@@ -302,19 +305,10 @@ save strobe level f1 f2 d1 d2
         return (samples[1:, 1:] > self.vdd / 2).astype(int)
 
     def close(self):
-        cpu = process_cpu(self.process.pid)
-        self.process.stdin.write("quit\n")
-        self.process.stdin.flush()
-        rest, _ = self.process.communicate(timeout=60)
-        self.log.write(rest)
-        self.log.close()
-        return cpu
+        return finish(self.process, self.log)
 
     def abort(self):
-        if self.process.poll() is None:
-            self.process.kill()
-            self.process.wait()
-        self.log.close()
+        abort(self.process, self.log)
 
 
 def locate(bench, vr):

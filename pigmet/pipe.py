@@ -43,3 +43,22 @@ def exchange(process, log, commands, mark, who, logname):
         log.flush()
         raise SystemExit(f"{who}: ngspice reported {errors[:2]}; see {logname}")
     return lines
+
+
+def finish(process, log):
+    """Quit ngspice, copy the rest of its output to log and return its CPU seconds."""
+    cpu = process_cpu(process.pid)
+    process.stdin.write("quit\n")
+    process.stdin.flush()
+    rest, _ = process.communicate(timeout=60)
+    log.write(rest)
+    log.close()
+    return cpu
+
+
+def abort(process, log):
+    """Stop ngspice at once after a failure."""
+    if process.poll() is None:
+        process.kill()
+        process.wait()
+    log.close()
