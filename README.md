@@ -35,7 +35,7 @@ The analog leaves are hand-written SPICE subcircuits in `cells/`, and `cells/pig
 
 ## Results
 
-These are the figures of the sign-off rows from the CI run of 2026-12-20 (`.ci/run` on a clean clone, `signoff run` of both configurations), at the corners of the locked limits. The sub-ADC is simulated from its extracted layout in every bench; the other blocks are simulated from their schematics, because they are not drawn yet. No figure comes from a model yet. Worst is the value nearest its limit over the five corners, and over 20 mismatch samples at ss_cold and ss_hot for the mismatch rows.
+These are the figures of the sign-off rows from the CI run of 2026-12-20 on commit d956cb2 (`.ci/run` on a clean clone, `signoff run` of both configurations, verdicts SIGNOFF PASS for the sub-ADC and SIGNOFF OPEN for the macro), at the corners of the locked limits. The sub-ADC is simulated from its extracted layout in every bench; the other blocks are simulated from their schematics, because they are not drawn yet. No figure comes from a model yet. Worst is the value nearest its limit over the five corners, and over 20 mismatch samples at ss_cold and ss_hot for the mismatch rows.
 
 | Row | Limit | tt | Worst (corner) | Netlist | Status |
 |---|---|---|---|---|---|
@@ -119,7 +119,7 @@ A conversion of the whole converter takes 14 to 17 CPU-s (build/lead/sweep4_tt, 
 
 The three benches simulate about 115 conversions a CI run, and at most 149 at their limits, against the 180 allowed. The window bench takes about 45 to 50 CPU-s a run, trim included, and runs at five corners, 40 mismatch samples, three corners of the sub-ADC's own configuration and the planted flag swap.
 
-CI_TIME_PLACEHOLDER
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, commit d956cb2) took 795 s of wall time and 5381 CPU-s, 89.7 CPU-minutes, which `.ci/run` prints at its end. The spec check of the macro took 674 s of it. At 89.7 CPU-minutes the run fits within about 45 minutes on a 2-core machine.
 
 ## Documents
 
