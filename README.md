@@ -77,7 +77,7 @@ You run the checks with the project's test command:
 make test
 ```
 
-It builds the d_cosim library and the sub-ADC layout, runs the pytest suite and the planted mistakes of `tests/mutations.py`, and then `signoff run` on both configurations: `signoff/pigmet_subadc.toml` judges the drawn sub-ADC alone (DRC, LVS, extraction and its window), and `signoff/pigmet.toml` judges the whole macro with the extracted sub-ADC. `make` alone converts a few DC inputs at typical in test mode and prints each conversion's raw code, flags, decisions and residues, in one to two minutes on 8 cores.
+It builds the d_cosim library and the sub-ADC layout, runs the pytest suite and the planted mistakes of `tests/mutations.py`, and then `signoff run` on both configurations: `signoff/pigmet_subadc.toml` judges the drawn sub-ADC alone (DRC, LVS, extraction and its window), and `signoff/pigmet.toml` judges the whole macro with the extracted sub-ADC. `make` alone converts a few DC inputs at typical in test mode and prints each conversion's raw code, flags, decisions and residues, in a few minutes.
 
 | Target | What it does |
 |---|---|
@@ -119,7 +119,7 @@ A conversion of the whole converter takes 14 to 17 CPU-s (build/lead/sweep4_tt, 
 
 The three benches simulate about 115 conversions a CI run, and at most 149 at their limits, against the 180 allowed. The window bench takes about 45 to 50 CPU-s a run, trim included, and runs at five corners, 40 mismatch samples, three corners of the sub-ADC's own configuration and the planted flag swap.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, commit d956cb2) took 795 s of wall time and 5381 CPU-s, 89.7 CPU-minutes, which `.ci/run` prints at its end. The spec check of the macro took 674 s of it. At 89.7 CPU-minutes the run fits within about 45 minutes on a 2-core machine.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, commit d956cb2) took 795 s of wall time and 5381 CPU-s, 89.7 CPU-minutes, which `.ci/run` prints at its end. The spec check of the macro took 674 s of it. On a 2-core machine the same work would take about 45 minutes if it divided evenly between the cores, an estimate that was not measured.
 
 ## Documents
 
