@@ -343,7 +343,7 @@ The first sub-ADC's runs (conv_tt, conv_sscold, conv_sshot, conv_ffcold, conv_ff
 
 **Adaptive conversions in one transient.** A search needs the first-cycle outcome of one conversion before it chooses the next input. The benches run ngspice in pipe mode, stop after each cycle's raw outputs, alter the piecewise-linear input, TEST and FORCE_R sources and resume. A probe that is not flagged is cut after cycle 1 by a reset pulse, so it costs two periods, and a flagged probe runs on to its end and becomes half of the pair. Separate transients in rounds would each pay the start-up and operating point and a two-period reset, about 18 CPU-s at ss_hot (27 CPU-s to a session's first stop, less 3.55 periods of transient at 6 CPU-s a period), against 12 CPU-s for a cut probe in a session, and a flagged probe would need another round to finish, so the stop-resume session was kept. The 24 stops of a conversion cost little: 189 CPU-s for 2.23 conversions in a session against 172 CPU-s for the same deck in one batch transient (probe1 and a copy of its deck, at different loads on this machine).
 
-**Windows in the converter (open).** The converter's own first-cycle windows differ from the window bench's. At tt the sweep (build/lead/sweep3_tt) found comparator 1's trip point at −172.3 mV and comparator 2's at +175.9 mV, with 10 and 9 flagged inputs 1 LSB apart, a full width of about 11 mV. The window bench on the same extracted sub-ADC (build/lead/win_tt) puts the trip points at −140.9 and +143.8 mV with 2Vp of 7.2 and 6.5 mV. The cycle-1 residue at the strobe is t·VIN within 0.2 % (−170.1 mV for −172 mV, build/lead/res_tt), and its common mode is 0.797 V, so neither a transfer error nor the common mode explains the shift. Driving the window bench through the amplifier's impedance in amplify instead of hold moved its trip points by 1.4 mV and Vp by 0.4 mV (scratch copy of the bench, build/lead/exp_amp). About 1 ns after the clock edge that follows the strobe, the output steps by 17 to 50 mV when phase 2 ends, while the slowest decisions still regenerate, but that step points the wrong way to explain an outward shift. The first sub-ADC showed the same ratio of about 1.6 between the converter's and the bench's window widths. Three converter runs at tt with the core changed in a scratch copy split the shift. With the sub-ADC's inputs on ideal static sources, and every other block in place, comparator 1 decided above at −135 mV and flagged at −142 mV, as on the bench (scratch runs r-0.135 to r-0.172). With its inputs on voltage-controlled copies of the amplifier's outputs, which carry the real residue waveform but take no kickback, the first cycle was flagged at an input of −158 mV and decided cleanly at −145 and −172 mV (scratch runs e-0.145, e-0.158, e-0.172). With the direct connection the trip point is −172 mV. About half of the shift therefore comes from the residue waveform around the strobe and half from the comparators' kickback into the amplifier and MDAC, which a linear impedance does not carry: the amplifier's small-signal output impedance in transfer (719 Ω at 1 MHz, 110 Ω at 1 GHz) is close to that in hold, and a bench driven through it in transfer gave −141.0 and +143.5 mV with Vp 4.1 and 3.6 mV (scratch copy of the bench, build/lead/exp_x4). The cause is not yet found in detail. The sweep and the tester procedure find each window from the converter's own outputs, so the thresholds' 20 to 25 mV shift stays within the loop's redundancy and within the tester's ±42 mV search.
+**Windows in the converter (open).** The converter's own first-cycle windows differ from the window bench's. At tt the sweep (build/lead/sweep3_tt) found comparator 1's trip point at −172.3 mV and comparator 2's at +175.9 mV, with 10 and 9 flagged inputs 1 LSB apart, a full width of about 11 mV. The window bench on the same extracted sub-ADC (build/lead/win_tt) puts the trip points at −140.9 and +143.8 mV with 2Vp of 7.2 and 6.5 mV. The cycle-1 residue at the strobe is t·VIN within 0.2 % (−170.1 mV for −172 mV, build/lead/res_tt), and its common mode is 0.797 V, so neither a transfer error nor the common mode explains the shift. Driving the window bench through the amplifier's impedance in amplify instead of hold moved its trip points by 1.4 mV and Vp by 0.4 mV (scratch copy of the bench, build/lead/exp_amp). About 1 ns after the clock edge that follows the strobe, the output steps by 17 to 50 mV when phase 2 ends, while the slowest decisions still regenerate, but that step points the wrong way to explain an outward shift. The first sub-ADC showed the same ratio of about 1.6 between the converter's and the bench's window widths. Three converter runs at tt with the core changed in a scratch copy split the shift. With the sub-ADC's inputs on ideal static sources, and every other block in place, comparator 1 decided above at −135 mV and flagged at −142 mV, as on the bench (scratch runs r-0.135 to r-0.172). With its inputs on voltage-controlled copies of the amplifier's outputs, which carry the real residue waveform but take no kickback, the first cycle was flagged at an input of −158 mV and decided cleanly at −145 and −172 mV (scratch runs e-0.145, e-0.158, e-0.172). With the direct connection the trip point is −172 mV. About half of the shift therefore comes from the residue waveform around the strobe and half from the comparators' kickback into the amplifier and MDAC, which a linear impedance does not carry: the amplifier's small-signal output impedance in transfer (719 Ω at 1 MHz, 110 Ω at 1 GHz) is close to that in hold, and a bench driven through it in transfer gave −141.0 and +143.5 mV with Vp 4.1 and 3.6 mV (scratch copy of the bench, build/lead/exp_x4). A fourth scratch run held copies of the amplifier's outputs from the clock edge that starts the strobe (an ideal track-and-hold driven by CLK, again without kickback): the first cycle was flagged at −140 and −146 mV and decided cleanly at −152 and −158 mV, so the trip point came back to about −141 mV of residue, as on the bench (scratch runs h-0.140 to h-0.158). The first half of the shift is therefore the residue moving after the clock edge, when phase 2 ends in the MDAC about 0.6 to 1 ns after CLK, while decisions near the threshold are still resolving (about 1 ns from the strobe at tt and 2.3 ns at ss_cold, Decision time above). The architecture lets the residue move once the strobe has risen, but the slowest decisions outlast the non-overlap. Fixes to weigh are a strobe that rises a decision time before phase 2 ends, which takes that time from the amplify phase and the settling budget, or a residue held for the comparators, and the bench must then copy the chosen timing. The second half, from the comparators' kickback into the amplifier and MDAC, is not yet explained. The sweep and the tester procedure find each window from the converter's own outputs, so the thresholds' 20 to 25 mV shift stays within the loop's redundancy and within the tester's ±42 mV search.
 
 **Flip point inside the window.** The comparators' own decisions inside a window are replaced by R, and in the converter they fell almost all one way, so their flip sat at one edge of the window and flags 6.5 mV from it counted as misses. The sweep now places the flip between the unflagged decisions, which are the ones the converter uses, and counts a flag as a miss when it lies more than 6 mV from that point.
 
