@@ -95,6 +95,47 @@ def _checked(outcome, vin, force_r):
     return outcome
 
 
+class _Flagged(Exception):
+    """Ends a window search at its first flagged probe."""
+
+    def __init__(self, outcome):
+        super().__init__()
+        self.outcome = outcome
+
+
+def _bracket_flip(above, threshold, span, first_step, resolution, unseen=""):
+    """The last bracket of a search for the input at which a comparator's decision flips.
+
+    above(vin) gives the comparator's decision at vin. The search starts at the nominal
+    threshold, steps outwards by doubling steps on the side that the first decision points to,
+    up to span, and bisects once the decision flips until the bracket is within resolution."""
+    nominal = nominal_input(threshold)
+    start = above(nominal)
+    direction = -1.0 if start else 1.0
+    inner, step = nominal, first_step
+
+    # Step outwards until the decision flips
+    while True:
+        offset = min(step, span)
+        vin = nominal + direction * offset
+        if above(vin) != start:
+            low, high = sorted((inner, vin))
+            break
+        if offset >= span:
+            raise WindowNotFound(f"comparator {threshold} decides {'above' if start else 'below'} over "
+                                 f"{span * 1e3:.1f} mV from the nominal threshold{unseen}")
+        inner, step = vin, 2 * step
+
+    # Bisect the bracket
+    while high - low > resolution:
+        vin = (low + high) / 2
+        if above(vin):
+            high = vin
+        else:
+            low = vin
+    return low, high
+
+
 def find_window(convert, threshold, span=SPAN_V, first_step=FIRST_STEP_V, resolution=RESOLUTION_V,
                 force_r=1, retries=RETRIES, log=print):
     """Find an input flagged in cycle 1 by one comparator and convert it with both FORCE_R.
@@ -107,7 +148,6 @@ def find_window(convert, threshold, span=SPAN_V, first_step=FIRST_STEP_V, resolu
     if threshold not in (1, 2):
         raise ValueError(f"no comparator {threshold}")
     search = Search(threshold)
-    nominal = nominal_input(threshold)
 
     def flagged(first):
         return first.flag(threshold)
@@ -123,38 +163,17 @@ def find_window(convert, threshold, span=SPAN_V, first_step=FIRST_STEP_V, resolu
 
     def locate():
         """A flagged outcome, or WindowNotFound."""
-        outcome = probe(nominal)
-        if flagged(outcome.first):
-            return outcome
-        above = outcome.first.decision(threshold)
-        direction = -1.0 if above else 1.0
-        inner, step = nominal, first_step
 
-        # Step outwards until the decision flips
-        while True:
-            offset = min(step, span)
-            vin = nominal + direction * offset
+        def above(vin):
             outcome = probe(vin)
             if flagged(outcome.first):
-                return outcome
-            if outcome.first.decision(threshold) != above:
-                low, high = sorted((inner, vin))
-                break
-            if offset >= span:
-                raise WindowNotFound(f"comparator {threshold} decides {'above' if above else 'below'} over "
-                                     f"{span * 1e3:.1f} mV from the nominal threshold and never flags")
-            inner, step = vin, 2 * step
+                raise _Flagged(outcome)
+            return outcome.first.decision(threshold)
 
-        # Bisect the bracket
-        while high - low > resolution:
-            vin = (low + high) / 2
-            outcome = probe(vin)
-            if flagged(outcome.first):
-                return outcome
-            if outcome.first.decision(threshold):
-                high = vin
-            else:
-                low = vin
+        try:
+            low, high = _bracket_flip(above, threshold, span, first_step, resolution, " and never flags")
+        except _Flagged as stop:
+            return stop.outcome
         raise WindowNotFound(f"comparator {threshold} flips between {low * 1e3:+.3f} and {high * 1e3:+.3f} mV "
                              f"with no flag")
 
@@ -188,7 +207,6 @@ def find_trip(convert, threshold, span=SPAN_V, first_step=FIRST_STEP_V, resoluti
     returns the middle of the last bracket."""
     if threshold not in (1, 2):
         raise ValueError(f"no comparator {threshold}")
-    nominal = nominal_input(threshold)
 
     def above(vin):
         outcome = _checked(convert(vin, 0, lambda first: False), vin, 0)
@@ -198,25 +216,7 @@ def find_trip(convert, threshold, span=SPAN_V, first_step=FIRST_STEP_V, resoluti
         log(f"comparator {threshold}: trip probe at {vin * 1e3:+9.3f} mV, {'above' if state else 'below'}")
         return state
 
-    start = above(nominal)
-    direction = -1.0 if start else 1.0
-    inner, step = nominal, first_step
-    while True:
-        offset = min(step, span)
-        vin = nominal + direction * offset
-        if above(vin) != start:
-            low, high = sorted((inner, vin))
-            break
-        if offset >= span:
-            raise WindowNotFound(f"comparator {threshold} decides {'above' if start else 'below'} over "
-                                 f"{span * 1e3:.1f} mV from the nominal threshold")
-        inner, step = vin, 2 * step
-    while high - low > resolution:
-        vin = (low + high) / 2
-        if above(vin):
-            high = vin
-        else:
-            low = vin
+    low, high = _bracket_flip(above, threshold, span, first_step, resolution)
     return (low + high) / 2
 
 
