@@ -40,14 +40,14 @@ def main():
     settled = settle_amplifier(env)
 
     # Split each threshold's sweep into parts that run side by side
-    offsets = np.arange(-steps_each_side, steps_each_side + 1)
+    chunks = np.array_split(np.arange(-steps_each_side, steps_each_side + 1), PARTS_EACH_THRESHOLD)
     jobs, parts = {}, {}
     for threshold in (1, 2):
-        for index, chunk in enumerate(np.array_split(offsets, PARTS_EACH_THRESHOLD)):
+        for index, chunk in enumerate(chunks):
             name = f"comparator{threshold}_{index + 1}"
             parts[name] = threshold
             jobs[name] = partial(sweep_part, threshold, [int(offset) for offset in chunk])
-    longest = max(len(chunk) for chunk in np.array_split(offsets, PARTS_EACH_THRESHOLD))
+    longest = max(len(chunk) for chunk in chunks)
     results, counts, _ = run_sessions(jobs, settled, "DC sweep across both thresholds",
                                       longest + SEARCH_CONVERSIONS)
 

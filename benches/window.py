@@ -405,19 +405,27 @@ def trim(bench, centres):
     return low + (0.5 - low_fraction) / (high_fraction - low_fraction) * (high - low)
 
 
+def decide_into(bench, records, batches, vr):
+    """Decide every (comparator, levels) batch in one transient and add the levels and that
+    comparator's flags to its record."""
+    outcome = bench.decide(np.concatenate([levels for _, levels in batches]), vr)
+    start = 0
+    for column, levels in batches:
+        part = slice(start, start + levels.size)
+        records[column][0] = np.concatenate([records[column][0], levels])
+        records[column][1] = np.concatenate([records[column][1], outcome[part, 2 + column]])
+        start += levels.size
+
+
 def measure(bench, centres, vr):
     """Flags around each trip point: a survey, then dense levels across each edge found.
 
     Returns the levels and flags of each comparator, and for each whether its window is closed,
     that is, no decision of the survey was flagged."""
     survey = np.arange(-SURVEY_SPAN, SURVEY_SPAN + SURVEY_PITCH / 2, SURVEY_PITCH)
+    records = [[np.empty(0), np.empty(0, dtype=int)] for _ in centres]
     # levels are rounded to 0.1 uV, as the source takes them, so repeats compare equal
-    levels = np.round(np.concatenate([centre + survey for centre in centres]), 7)
-    outcome = bench.decide(levels, vr)
-    records = []
-    for column in range(2):
-        part = slice(column * survey.size, (column + 1) * survey.size)
-        records.append([levels[part], outcome[part, 2 + column]])
+    decide_into(bench, records, [(column, np.round(centre + survey, 7)) for column, centre in enumerate(centres)], vr)
 
     # extend the survey once on a side where a window reaches its end
     extra = []
@@ -428,13 +436,7 @@ def measure(bench, centres, vr):
         if flag[-1]:
             extra.append((column, np.round(centre + SURVEY_SPAN + survey[survey > 0], 7)))
     if extra:
-        outcome = bench.decide(np.concatenate([levels for _, levels in extra]), vr)
-        start = 0
-        for column, more in extra:
-            part = slice(start, start + more.size)
-            records[column][0] = np.concatenate([records[column][0], more])
-            records[column][1] = np.concatenate([records[column][1], outcome[part, 2 + column]])
-            start += more.size
+        decide_into(bench, records, extra, vr)
 
     # rough edges on the grid of the edge passes
     edges = []
@@ -464,13 +466,7 @@ def measure(bench, centres, vr):
         dense = [(column, np.round(np.repeat(centres[column] + across + EDGE_PITCH
                                              * np.round((edge - centres[column]) / EDGE_PITCH), EDGE_REPEAT), 7))
                  for column in open_columns for edge in edges[column]]
-        outcome = bench.decide(np.concatenate([levels for _, levels in dense]), vr)
-        start = 0
-        for column, levels in dense:
-            part = slice(start, start + levels.size)
-            records[column][0] = np.concatenate([records[column][0], levels])
-            records[column][1] = np.concatenate([records[column][1], outcome[part, 2 + column]])
-            start += levels.size
+        decide_into(bench, records, dense, vr)
         for column in open_columns:
             try:
                 window = fit_window(*records[column], expected=THRESHOLDS[column])
