@@ -54,7 +54,7 @@ These are the figures of the sign-off rows from the CI run of 2026-12-20 on comm
 | power (power.power_mw) | ≤ 1.3 mW at tt | transistors 1.028 mW, logic not yet reported | | sub-ADC extracted | pending |
 | model_agreement, calibrated_sndr, logic_bench, logic_reset, flow_violations, flow_slack | | not built | | | pending |
 
-The drawn sub-ADC passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and meets window_vp on its own at tt, ss_cold and ff_hot (`signoff/pigmet_subadc.toml`, SIGNOFF PASS). Its area is 18,803 µm² and its wiring capacitance 1,280 fF. Both planted faults are caught: the crossed quad unit fails LVS, and the cross-wired flags fail window_vp.
+The drawn sub-ADC passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and meets window_vp on its own at tt, ss_cold and ff_hot (`signoff/pigmet_subadc.toml`, SIGNOFF PASS). Its area is 18,803 µm² and its extracted wiring capacitance 1,280 fF (same CI run). Both planted faults are caught: the crossed quad unit fails LVS, and the cross-wired flags fail window_vp.
 
 The converter's own first-cycle windows are wider than the window bench's and lie 12 to 42 mV outside the nominal inputs (at tt the sweep flagged 10 inputs 1 LSB apart at each threshold, about 1.6 times the bench's 2Vp). The tester procedure finds them from the converter's outputs, but at ff_cold comparator 2's window pair lay at +193.5 mV, at the end of the search's ±42 mV span. This is listed in `signoff/pending` with the other open items and the parts of the specification that are not built yet, and CI prints that list.
 
@@ -109,15 +109,15 @@ The sub-ADC is drawn by `layout/pigmet_subadc.tcl`, one Magic script that places
 
 ## Simulation time
 
-A conversion of the whole converter takes 14 to 17 CPU-s (build/lead/sweep4_tt, conv_ff_hot, conv_ss_cold). Each whole-converter bench counts the conversions it simulates, resets and probes cut after cycle 1 included, prints the count and stops before its limit.
+A conversion of the whole converter takes 14 to 17 CPU-s with the extracted sub-ADC and the other blocks from their schematics (runs build/lead/sweep4_tt, conv_ff_hot, conv_ss_cold). Each whole-converter bench counts the conversions it simulates, resets and probes cut after cycle 1 included, prints the count and stops before its limit.
 
 | Bench | Corners | Parts side by side | Conversions a run | Limit a part |
 |---|---|---|---|---|
-| sweep | tt | 4 | 49.9 (sweep4_tt) | 14 |
-| convert | every corner | 2 | 12.2 to 12.5 (conv_ff_hot, conv_ss_cold) | 9 |
+| sweep | tt | 4 | 49.90 | 14 |
+| convert | every corner | 2 | 12.20 (ff_hot) to 12.70 (ff_cold) | 9 |
 | power | tt | 1 | 2.23 | 3 |
 
-The three benches simulate about 115 conversions a CI run, and at most 149 at their limits, against the 180 allowed. The window bench takes about 45 to 50 CPU-s a run, trim included, and runs at five corners, 40 mismatch samples, three corners of the sub-ADC's own configuration and the planted flag swap.
+The conversion counts are those printed in the CI run of commit d956cb2. The three benches simulated 114.4 conversions there, and at most 149 at their limits, against the 180 allowed. In the same run the window bench took 61.5 to 70.0 CPU-s of transient at the five corners and 55 to 121 CPU-s for the mismatch samples, trim included, and runs at five corners, 40 mismatch samples, three corners of the sub-ADC's own configuration and the planted flag swap.
 
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, commit d956cb2) took 795 s of wall time and 5381 CPU-s, 89.7 CPU-minutes, which `.ci/run` prints at its end. The spec check of the macro took 674 s of it. On a 2-core machine the same work would take about 45 minutes if it divided evenly between the cores, an estimate that was not measured.
 
