@@ -35,7 +35,7 @@ The analog leaves are hand-written SPICE subcircuits in `cells/`, and `cells/pig
 
 ## Results
 
-These are the figures of the sign-off rows from the CI run of 2026-12-20 on commit d956cb2 (`.ci/run` on a clean clone, `signoff run` of both configurations, verdicts SIGNOFF PASS for the sub-ADC and SIGNOFF OPEN for the macro), at the corners of the locked limits. The sub-ADC is simulated from its extracted layout in every bench; the other blocks are simulated from their schematics, because they are not drawn yet. No figure comes from a model yet. Worst is the value nearest its limit over the five corners, and over 20 mismatch samples at ss_cold and ss_hot for the mismatch rows.
+These are the figures of the sign-off rows from the CI runs of 2026-12-20 on commits d956cb2 and 0198b9c, which gave the same figures (`.ci/run` on a clean clone, `signoff run` of both configurations, verdicts SIGNOFF PASS for the sub-ADC and SIGNOFF OPEN for the macro), at the corners of the locked limits. The sub-ADC is simulated from its extracted layout in every bench; the other blocks are simulated from their schematics, because they are not drawn yet. No figure comes from a model yet. Worst is the value nearest its limit over the five corners, and over 20 mismatch samples at ss_cold and ss_hot for the mismatch rows.
 
 | Row | Limit | tt | Worst (corner) | Netlist | Status |
 |---|---|---|---|---|---|
@@ -117,9 +117,9 @@ A conversion of the whole converter takes 14 to 17 CPU-s with the extracted sub-
 | convert | every corner | 2 | 12.20 (ff_hot) to 12.70 (ff_cold) | 9 |
 | power | tt | 1 | 2.23 | 3 |
 
-The conversion counts are those printed in the CI run of commit d956cb2. The three benches simulated 114.4 conversions there, and at most 149 at their limits, against the 180 allowed. In the same run the window bench took 61.5 to 70.0 CPU-s of transient at the five corners and 55 to 121 CPU-s for the mismatch samples, trim included, and runs at five corners, 40 mismatch samples, three corners of the sub-ADC's own configuration and the planted flag swap.
+The conversion counts are those printed in the CI runs of commits d956cb2 and 0198b9c. The three benches simulated 114.4 conversions in each, and at most 149 at their limits, against the 180 allowed. The window bench took 61.5 to 70.0 CPU-s of transient at the five corners and 55 to 121 CPU-s for the mismatch samples in the first of these runs, and 84.5 to 93.0 and 67 to 152 CPU-s in the second, on a busier machine, trim included, and runs at five corners, 40 mismatch samples, three corners of the sub-ADC's own configuration and the planted flag swap.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, commit d956cb2) took 795 s of wall time and 5381 CPU-s, 89.7 CPU-minutes, which `.ci/run` prints at its end. The spec check of the macro took 674 s of it. On a 2-core machine the same work would take about 45 minutes if it divided evenly between the cores, an estimate that was not measured.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 795 s of wall time and 5381 CPU-s, 89.7 CPU-minutes, on commit d956cb2, and 1111 s and 7522 CPU-s, 125.4 CPU-minutes, on commit 0198b9c, which `.ci/run` prints at its end. On a 2-core machine the second would take about 63 minutes if the work divided evenly between the cores, an estimate that was not measured.
 
 ## Documents
 
