@@ -49,7 +49,7 @@ signoff: cosim layout
 	status=0; signoff run signoff/pigmet_subadc.toml || status=1; \
 	  signoff run signoff/pigmet.toml || status=1; exit $$status
 
-# Refit the amplifier's hold impedance that the sub-ADC's own configuration reads
+# Refit the amplifier's amplify-phase impedance that the sub-ADC's own configuration reads
 network: cosim
 	$(PYTHON) benches/amplifier_network.py
 

@@ -1,4 +1,4 @@
-"""Store the amplifier's fitted hold impedance at every corner."""
+"""Store the amplifier's fitted amplify-phase impedance at every corner."""
 
 import json
 import os
@@ -14,7 +14,7 @@ STORE = ROOT / "benches" / "amplifier_network.json"
 def main():
     corners = {}
     for corner in CORNERS:
-        # Fit the real amplifier and MDAC in hold at this corner, through signoff
+        # Fit the real amplifier and MDAC in the amplify phase at this corner, through signoff
         out = ROOT / "build" / "network" / corner
         fitted = out / "network.json"
         fitted.parent.mkdir(parents=True, exist_ok=True)
@@ -30,8 +30,8 @@ def main():
 
     # Write the table that the sub-ADC's own configuration reads
     table = {
-        "generated": "by benches/amplifier_network.py from the schematic amplifier and MDAC in hold; do not edit",
-        "network": "R0 and Ca in parallel with four series R-C branches, differential, ohm and farad",
+        "generated": "by benches/amplifier_network.py from the schematic amplifier and MDAC in the amplify phase; do not edit",
+        "network": "one side's arm: R0 and Ca in parallel with a series R-L branch and three series R-C branches, ohm, henry and farad",
         "corners": corners,
     }
     STORE.write_text(json.dumps(table, indent=1) + "\n")

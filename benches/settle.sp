@@ -63,7 +63,7 @@ Xloadp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 Xloadn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 Xloads STROBE 0 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
 * every node of the switches, for the device voltages below
-.save v(OUTP) v(OUTN) v(PH1) v(PH1E) v(PH2) v(STROBE) v(VDD) v(TRACK) v(VINP) v(VINN) v(SMPP) v(SMPN)
+.save v(OUTP) v(OUTN) v(PH1) v(PH1E) v(PH2) v(PH2E) v(STROBE) v(VDD) v(TRACK) v(VINP) v(VINN) v(SMPP) v(SMPN)
 .save v(xinputp.trackb)
 .save v(xinputp.tracki)
 .save v(xinputp.cbg)
@@ -104,6 +104,15 @@ end
 let amp_length_ns = (t2s - t2n)*1e9
 let hold_length_ns = (t1e - t1n)*1e9
 
+* time that the residue stays driven after the strobe, until phase 2's early copy falls
+let t2ef = -1
+meas tran t2ef when v(PH2E)=half fall=1 td=215n
+if t2ef < t2s
+  echo "error: phase 2 ends before the strobe"
+  quit 1
+end
+let strobe_lead_ns = (t2ef - t2s)*1e9
+
 * final values at the end of each stretched phase
 let residue = v(OUTP)-v(OUTN)
 let afinal = 1
@@ -141,6 +150,7 @@ let hold_error_mv = (hatend - hfinal)*1e3
 let residue_mv = afinal*1e3
 echo "amp_length_ns = $&amp_length_ns"
 echo "hold_length_ns = $&hold_length_ns"
+echo "strobe_lead_ns = $&strobe_lead_ns"
 echo "amp_time_ns = $&amp_time_ns"
 echo "hold_time_ns = $&hold_time_ns"
 echo "time_ns = $&time_ns"

@@ -74,16 +74,20 @@ def environment():
 
 
 def amplifier_network(env):
-    """Differential output impedance of the real amplifier and MDAC in hold, fitted by a network.
+    """Output impedance of the real amplifier and MDAC in the amplify phase, fitted by a network.
 
-    Phase 1 is held static: C2 holds the residue in feedback and C1 samples the output. The
+    The comparators decide while phase 2 still holds the residue, so phase 2 is held static
+    with the DAC at zero: C1 from the reference to the summing node, C2 in feedback. The
     inductors only set the operating point (outputs at VCM, summing nodes at VCMI, latches in
-    hold mode); above 1 MHz they are open."""
+    hold mode); above 1 MHz they are open. With 0.5 A into one output and out of the other,
+    the output difference is one side's series arm. The common-mode impedance lies within
+    about 10 % of that arm above 300 MHz, where a comparator's kick lies, so each side of the
+    source gets the arm."""
     folder = Path(env["SIGNOFF_DIR"]) / "amplifier"
     folder.mkdir(exist_ok=True)
     vdd = float(env["SIGNOFF_VDD"])
     shift = VCM - VCMI
-    deck = f"""* Pigmet amplifier output impedance in hold
+    deck = f"""* Pigmet amplifier output impedance in the amplify phase
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 
@@ -94,15 +98,15 @@ Vcm vcm 0 {VCM}
 Vcmi vcmi 0 {VCMI}
 Ibias vdd ibias {IBIAS}
 
-* phase 1 held, modes off, DAC at zero
-Vph1 ph1 0 {vdd}
-Vph1e ph1e 0 {vdd}
-Vph1b ph1b 0 0
-Vph1eb ph1eb 0 0
-Vph2 ph2 0 0
-Vph2e ph2e 0 0
-Vph2b ph2b 0 {vdd}
-Vph2eb ph2eb 0 {vdd}
+* phase 2 held, modes off, DAC at zero
+Vph1 ph1 0 0
+Vph1e ph1e 0 0
+Vph1b ph1b 0 {vdd}
+Vph1eb ph1eb 0 {vdd}
+Vph2 ph2 0 {vdd}
+Vph2e ph2e 0 {vdd}
+Vph2b ph2b 0 0
+Vph2eb ph2eb 0 0
 Vsample sample 0 0
 Vxfer xfer 0 0
 Vselp selp 0 0
@@ -145,7 +149,7 @@ wrdata impedance.txt real(impedance) imag(impedance)
     if done.returncode != 0 or error_lines(output):
         raise SystemExit(f"amplifier: ngspice failed, see {folder}/impedance.log")
 
-    # check the hold configuration
+    # check the amplify configuration
     levels = {}
     for name in ("outp", "outn", "sump", "sumn", "track", "xmdac.c1o", "xmdac.c2o"):
         match = re.search(rf"^v\({re.escape(name)}\)\s*=\s*(\S+)", output, re.MULTILINE)
@@ -154,33 +158,35 @@ wrdata impedance.txt real(impedance) imag(impedance)
         levels[name] = float(match.group(1))
     if max(abs(levels["outp"] - VCM), abs(levels["outn"] - VCM)) > 0.02:
         raise SystemExit(f"amplifier: outputs at {levels['outp']:.3f} and {levels['outn']:.3f} V, not at VCM")
-    if levels["track"] > vdd / 2 or min(levels["xmdac.c1o"], levels["xmdac.c2o"]) < vdd / 2:
-        raise SystemExit("amplifier: the MDAC is not in hold")
+    if levels["track"] > vdd / 2 or levels["xmdac.c1o"] > vdd / 2 or levels["xmdac.c2o"] < vdd / 2:
+        raise SystemExit("amplifier: the MDAC is not in the amplify phase")
 
     data = np.loadtxt(folder / "impedance.txt", ndmin=2)
     if data.shape[1] != 4 or data.shape[0] < 40:
         raise SystemExit(f"amplifier: {folder}/impedance.txt has shape {data.shape}")
     frequency, impedance = data[:, 0], data[:, 1] + 1j * data[:, 3]
     try:
-        network = fit_impedance(frequency, impedance, branches=4)
+        network = fit_impedance(frequency, impedance, branches=3)
     except ValueError as error:
         raise SystemExit(f"amplifier: {error}")
-    r0, ca, *pairs = network
+    r0, ca, inductor_resistance, inductance, *pairs = network
     text = ", ".join(f"{r:.1f} ohm + {c * 1e15:.0f} fF" for r, c in zip(pairs[0::2], pairs[1::2]))
-    print(f"amplifier: output impedance in hold {abs(impedance[0]):.0f} ohm at 1 MHz, "
+    text = f"{inductor_resistance:.1f} ohm + {inductance * 1e9:.2f} nH, " + text
+    print(f"amplifier: output impedance in the amplify phase {abs(impedance[0]):.0f} ohm at 1 MHz, "
           f"{abs(impedance[np.searchsorted(frequency, 1e9)]):.0f} ohm at 1 GHz; fitted "
           f"{r0:.0f} ohm || {ca * 1e15:.0f} fF || {text}", flush=True)
     return network
 
 
 def source_lines(network, side, node):
-    """One side of the residue source: the fitted network halved between source and input."""
-    r0, ca, *pairs = network
-    lines = [f"R0{side} s{side} {node} {r0 / 2:.4g}", f"Ca{side} s{side} {node} {2 * ca:.4g}"]
+    """One side of the residue source: the fitted arm between source and input."""
+    r0, ca, inductor_resistance, inductance, *pairs = network
+    lines = [f"R0{side} s{side} {node} {r0:.4g}", f"Ca{side} s{side} {node} {ca:.4g}",
+             f"RL{side} s{side} l{side} {inductor_resistance:.4g}", f"LL{side} l{side} {node} {inductance:.4g}"]
     for index, (resistance, capacitance) in enumerate(zip(pairs[0::2], pairs[1::2]), 1):
         # a branch fitted as a bare capacitor keeps a milliohm so that its node is defined
-        lines.append(f"R{index}{side} s{side} b{index}{side} {max(resistance / 2, 1e-3):.4g}")
-        lines.append(f"C{index}{side} b{index}{side} {node} {2 * capacitance:.4g}")
+        lines.append(f"R{index}{side} s{side} b{index}{side} {max(resistance, 1e-3):.4g}")
+        lines.append(f"C{index}{side} b{index}{side} {node} {capacitance:.4g}")
     return "\n".join(lines)
 
 
@@ -208,14 +214,14 @@ class Bench:
 .include {self.env['SIGNOFF_HEADER']}
 .include {self.env['SIGNOFF_NETLIST']}
 
-* supplies and references
+* supplies and references, with the converter benches' source resistances
 VDD vdd 0 {{vdd}}
 VREFP refp 0 {VREFP}
-RREFP refp vrefp 50
+RREFP refp vrefp 10
 VREFN refn 0 {VREFN}
-RREFN refn vrefn 50
+RREFN refn vrefn 10
 VCM cm 0 {VCM}
-RCM cm vcm 50
+RCM cm vcm 10
 VRP rp 0 {VCM}
 RRP rp vrp 50
 VRN rn 0 {VCM}
@@ -230,7 +236,7 @@ VNOISE noisy level trrandom(2 {PERIOD:.4g} {PERIOD - SHIFT:.4g} {NOISE:.4g} 0)
 BSP sp 0 V = {VCM} + v(noisy) / 2
 BSN sn 0 V = {VCM} - v(noisy) / 2
 
-* amplifier output in hold, fitted at this corner
+* amplifier output in the amplify phase, fitted at this corner
 {source_lines(network, "p", "resp")}
 {source_lines(network, "n", "resn")}
 
@@ -488,7 +494,7 @@ def measure(bench, centres, vr):
 
 
 def stored_network(path, corner):
-    """The amplifier's fitted hold impedance at one corner, from the file that
+    """The amplifier's fitted amplify-phase impedance at one corner, from the file that
     benches/amplifier_network.py writes."""
     try:
         table = json.loads(Path(path).read_text())["corners"]
@@ -498,8 +504,8 @@ def stored_network(path, corner):
         raise SystemExit(f"amplifier: {path} holds no network for corner {corner}")
     network = [float(value) for value in table[corner]]
     if len(network) != 10 or not all(np.isfinite(network)) or min(network) < 0:
-        raise SystemExit(f"amplifier: the stored network for {corner} is not a fit of four branches")
-    print(f"amplifier: fitted hold impedance for {corner} read from {path}", flush=True)
+        raise SystemExit(f"amplifier: the stored network for {corner} is not a fit of the amplify-phase network")
+    print(f"amplifier: fitted amplify-phase impedance for {corner} read from {path}", flush=True)
     return network
 
 

@@ -7,10 +7,28 @@ Xcinp clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 Xcbufn clki clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the inverted branch
 Xcbufp clki clkb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the inverted branch
 
+* Delay the phases behind the strobe by about 2 ns (1.6 to 3.5 ns over the corners). The
+* comparators then decide while phase 2 still holds the residue in closed loop, instead of
+* while the MDAC's switches open and C1 joins the output.
+Xrda clkb cda VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ about 0.5 ns with the cap below
+Xcda cda VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF
+Xdaan cdab cda VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, slow input edge
+Xdaap cdab cda VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, slow input edge
+Xdabn cdb cdab VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ restores the edge
+Xdabp cdb cdab VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ restores the edge
+Xrdb cdb cdc VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ second stage of the same size
+Xcdb cdc VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF
+Xdban cdcb cdc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, slow input edge
+Xdbap cdcb cdc VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, slow input edge
+Xdbbn clkbd cdcb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a phase gate and the inverter below
+Xdbbp clkbd cdcb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a phase gate and the inverter below
+Xdcn clkid clkbd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one inverter behind, as at the input
+Xdcp clkid clkbd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one inverter behind, as at the input
+
 * phase 1 gate, enabled once the other phase is gone
-Xnor1na n1 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ two-high PMOS stack
+Xnor1na n1 clkbd VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ two-high PMOS stack
 Xnor1nb n1 fb2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ two-high PMOS stack
-Xnor1pa n1 clkb nor1_x VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ two-high PMOS stack
+Xnor1pa n1 clkbd nor1_x VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ two-high PMOS stack
 Xnor1pb nor1_x fb2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ two-high PMOS stack
 Xbufa1n n1b n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ input stage
 Xbufa1p n1b n1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ input stage
@@ -48,9 +66,9 @@ Xnvb1n fb1 nv1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.188
 Xnvb1p fb1 nv1b VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ restores the edge
 
 * phase 2 gate, enabled once the other phase is gone
-Xnor2na n2 clki VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ two-high PMOS stack
+Xnor2na n2 clkid VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ two-high PMOS stack
 Xnor2nb n2 fb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ two-high PMOS stack
-Xnor2pa n2 clki nor2_x VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ two-high PMOS stack
+Xnor2pa n2 clkid nor2_x VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ two-high PMOS stack
 Xnor2pb nor2_x fb1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ two-high PMOS stack
 Xbufa2n n2b n2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ input stage
 Xbufa2p n2b n2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ input stage
@@ -87,7 +105,7 @@ Xnva2p nv2b nv2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 Xnvb2n fb2 nv2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ restores the edge
 Xnvb2p fb2 nv2b VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ restores the edge
 
-* strobe follows the clock
+* strobe follows the undelayed clock
 Xstbbn STROBEB clki VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 30 fF
 Xstbbp STROBEB clki VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 30 fF
 Xstbn STROBE STROBEB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sub-ADC input about 20 fF plus wire
@@ -104,5 +122,7 @@ Cwph1eb PH1EB VSS 4f
 Cwph2eb PH2EB VSS 4f
 Cwstrobe STROBE VSS 6f
 Cwstrobeb STROBEB VSS 3f
+Cwclkbd clkbd VSS 3f
+Cwclkid clkid VSS 3f
 
 .ends pigmet_clockgen

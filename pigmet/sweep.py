@@ -55,7 +55,9 @@ def threshold_report(threshold, levels, conversions, limit=WINDOW_LIMIT):
     flags = [getattr(one, f"f{threshold}")[0] for one in conversions]
     found, flip, notes = threshold_misses(levels, decisions, flags, limit)
     where = f"flip at {flip * 1e3:+.3f} mV" if flip is not None else "no flip"
-    lines = [f"comparator {threshold}: {where}, {int(np.sum(flags))} flagged inputs, {found} misses"]
+    flagged = np.asarray(levels, dtype=float)[np.asarray(flags, dtype=bool)]
+    span = f" from {flagged.min() * 1e3:+.3f} to {flagged.max() * 1e3:+.3f} mV" if len(flagged) else ""
+    lines = [f"comparator {threshold}: {where}, {len(flagged)} flagged inputs{span}, {found} misses"]
     lines += [f"comparator {threshold}: {note}" for note in notes]
     stray = sum(int(getattr(one, f"f{other}")[0]) for one in conversions)
     if stray:

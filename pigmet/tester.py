@@ -12,6 +12,9 @@ SPAN_V = 0.042
 FIRST_STEP_V = 0.003
 RESOLUTION_V = 0.0005
 RETRIES = 3
+# Near a window's edge the first-cycle flag follows the conversion's history by a millivolt or
+# more (ff_cold), so a pair that leaves the window is retried 1 mV further in.
+INWARD_STEP_V = 0.001
 
 
 class WindowNotFound(RuntimeError):
@@ -137,7 +140,7 @@ def _bracket_flip(above, threshold, span, first_step, resolution, unseen=""):
 
 
 def find_window(convert, threshold, span=SPAN_V, first_step=FIRST_STEP_V, resolution=RESOLUTION_V,
-                force_r=1, retries=RETRIES, log=print):
+                force_r=1, retries=RETRIES, inward_step=INWARD_STEP_V, log=print):
     """Find an input flagged in cycle 1 by one comparator and convert it with both FORCE_R.
 
     convert(vin, force_r, finish) converts one differential input. finish(first) is given the
@@ -195,7 +198,7 @@ def find_window(convert, threshold, span=SPAN_V, first_step=FIRST_STEP_V, resolu
             outside = found
         inward = -1.0 if outside.first.decision(threshold) else 1.0
         log(f"comparator {threshold}: R={outside.force_r} at {outside.vin * 1e3:+.3f} mV not flagged, moving inwards")
-        found = probe(found.vin + inward * resolution)
+        found = probe(found.vin + inward * inward_step)
     raise WindowNotFound(f"comparator {threshold}: no input near {found.vin * 1e3:+.3f} mV stays flagged with both R")
 
 

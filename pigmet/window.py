@@ -193,21 +193,24 @@ def sample_at_strobes(time, strobe, columns, threshold, delay):
 
 
 def network_impedance(frequency, network):
-    """Impedance of R0 in parallel with Ca and with each series pair (R, C) that follows."""
+    """Impedance of R0 in parallel with Ca, with a series pair (RL, L) and with each series
+    pair (R, C) that follows. The network is (R0, Ca, RL, L, R1, C1, ...)."""
     omega = 2j * np.pi * np.asarray(frequency, dtype=float)
-    r0, ca, *pairs = network
-    admittance = 1 / r0 + omega * ca
+    r0, ca, inductor_resistance, inductance, *pairs = network
+    admittance = 1 / r0 + omega * ca + 1 / (inductor_resistance + omega * inductance)
     for resistance, capacitance in zip(pairs[0::2], pairs[1::2]):
         admittance = admittance + 1 / (resistance + 1 / (omega * capacitance))
     return 1 / admittance
 
 
 def fit_impedance(frequency, impedance, branches=3, tolerance=0.1):
-    """Fit an output impedance by R0 || Ca || (R1 + C1) || ... with `branches` series pairs.
+    """Fit an output impedance by R0 || Ca || (RL + L) || (R1 + C1) || ... with `branches`
+    series R-C pairs.
 
-    Returns the network as (R0, Ca, R1, C1, ...) in ohms and farads. A fit whose magnitude
-    misses a point by more than tolerance (relative), or whose phase misses by more than
-    tolerance radians, raises.
+    The closed-loop amplifier's output rises like an inductor where its loop gain falls, which
+    no R-C network follows, hence the R-L branch. Returns the network as (R0, Ca, RL, L, R1,
+    C1, ...) in ohms, henries and farads. A fit whose magnitude misses a point by more than
+    tolerance (relative), or whose phase misses by more than tolerance radians, raises.
     """
     frequency = _as_vector(frequency, "frequency")
     impedance = np.asarray(impedance, dtype=complex)
@@ -233,13 +236,14 @@ def fit_impedance(frequency, impedance, branches=3, tolerance=0.1):
     best = None
     for spacing in (10.0, 3.0, 30.0):
         for share in (4.0, 10.0):
-            start = [r0, ca / share]
-            for branch in range(branches):
-                start += [r0 / spacing ** (branch + 1), ca / share]
-            result = least_squares(residual, np.log(start), method="lm", max_nfev=20000)
-            miss = np.abs(residual(result.x)).max()
-            if result.success and (best is None or miss < best[0]):
-                best = (miss, result.x)
+            for time_constant in (1e-9, 1e-8, 1e-7):
+                start = [r0 * spacing, ca / share, r0, time_constant * r0]
+                for branch in range(branches):
+                    start += [r0 / spacing ** (branch + 1), ca / share]
+                result = least_squares(residual, np.log(start), method="lm", max_nfev=20000)
+                miss = np.abs(residual(result.x)).max()
+                if result.success and (best is None or miss < best[0]):
+                    best = (miss, result.x)
     if best is None:
         raise ValueError("impedance fit did not converge")
     miss, theta = best

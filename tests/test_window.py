@@ -154,20 +154,23 @@ def test_sample_at_strobes():
         sample_at_strobes(time, strobe, [flag[:-1]], 0.9, 20e-9)
 
 
+AMPLIFIER_LIKE = (5e3, 220e-15, 1420.0, 490e-9, 160.0, 477e-15, 55.0, 235e-15, 4.3, 133e-15)
+
+
 def test_impedance_fit_recovers_a_network():
-    print("fitting a known output network from 1 MHz to 100 GHz")
+    print("fitting a known output network with an inductive rise from 1 MHz to 100 GHz")
     frequency = np.logspace(6, 11, 51)
-    known = (800.0, 230e-15, 230.0, 670e-15, 32.0, 425e-15, 3.8, 155e-15)
-    network = fit_impedance(frequency, network_impedance(frequency, known))
+    network = fit_impedance(frequency, network_impedance(frequency, AMPLIFIER_LIKE))
     fitted = network_impedance(frequency, network)
-    assert np.max(np.abs(fitted / network_impedance(frequency, known) - 1)) < 0.02
-    assert network[0] == pytest.approx(800.0, rel=0.02)
+    assert np.max(np.abs(fitted / network_impedance(frequency, AMPLIFIER_LIKE) - 1)) < 0.02
+    resistance = 1 / (1 / network[0] + 1 / network[2])
+    assert resistance == pytest.approx(1 / (1 / 5e3 + 1 / 1420.0), rel=0.02)
 
 
 def test_impedance_fit_rejects_a_bad_record():
     print("rejecting an impedance record with a negative resistance and one out of order")
     frequency = np.logspace(6, 11, 51)
-    impedance = network_impedance(frequency, (800.0, 230e-15, 230.0, 670e-15, 32.0, 425e-15, 3.8, 155e-15))
+    impedance = network_impedance(frequency, AMPLIFIER_LIKE)
     with pytest.raises(ValueError):
         fit_impedance(frequency, -impedance)
     with pytest.raises(ValueError):
