@@ -230,11 +230,11 @@ run that covers it, and a row that is still missed keeps its pending line with i
      - high
      - The tester searches each first-cycle window from the raw flags over ±42 mV, coarse to
        fine, and the sweep centres on each trip point found the same way. The window bench drives
-       the residue through the amplifier's hold impedance, fitted from the amplifier and MDAC at
-       each corner.
+       each residue input through one side's arm of the amplifier and MDAC in phase 2, fitted at
+       each corner, and the phases now lag the strobe (T1 to T6 below).
      - function_corners and code_step at every corner; tests/test_tester.py (moved windows,
-       trip points). The agreement of bench and converter at tt is not reached and is pending
-       (window-bench-agreement)
+       trip points). At tt the sweep's windows are 1.16 to 1.20 times the bench's (sweep and
+       window at tt in CI)
    * - D13
      - Two pending reasons were not true to the last run.
      - low
@@ -269,3 +269,68 @@ run that covers it, and a row that is still missed keeps its pending line with i
      - Each whole-converter bench prints its conversions and stops before its limit, and the
        README keeps a table of conversions per bench, at most 180 a run.
      - the benches' printed conversion counts
+
+Review of the strobe timing
+---------------------------
+
+The converter's first-cycle windows at tt were 1.6 times the window bench's, because the slowest
+decisions resolved while the MDAC left phase 2. The clock generator now delays the clock that
+feeds its phase gates by two RC stages and leaves the strobe on the undelayed clock, so the
+comparators decide while phase 2 still holds the residue. This change of the plan was reviewed by
+a reviewer who had no part in it and had the specification, the plan and the change with its
+measured clock edges, by reading and calculation only. The findings T1 to T6 and what was done
+are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 34 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ss_hot the strobe comes 19.55 ns into phase 2 while the largest amplify step takes
+       20.89 ns to settle, so the comparators see it short of its final value.
+     - medium
+     - None to the design. The settling row is a settling time and is unchanged; C1 samples the
+       settled output. The error at the strobe is 1.14 mV at ss_hot and 0.06 mV at tt for the
+       largest step, which moves where a flag falls by as much.
+     - residue_settling; settle.amp_error_mv in the settle bench's log
+   * - T2
+     - The comparators' kick at the strobe is still decaying when phase 2's early copy falls, and
+       part of it stays in the residue.
+     - medium
+     - Checked in a converter run at tt with waveforms: the kick (1.6 mV differential 0.1 ns
+       after the strobe) had decayed to 0.12 mV when phase 2's early copy fell. Before the change
+       the whole kick was frozen 0.12 ns after the strobe.
+     - function_typical, function_corners and code_step
+   * - T3
+     - The strobe's fall (the comparators' reset kick) now lands 1.5 to 3.5 ns before C1's
+       sample closes.
+     - low
+     - None. It landed 0.1 ns before the sample before the change; it now has time to decay.
+     - function_corners and code_step
+   * - T4
+     - Cycle 1 is decided in the transfer configuration, with a lower output impedance than the
+       amplify configuration that the window bench is fitted in.
+     - medium
+     - The bench models the amplify phase of cycles 2 to 12. The sweep measures cycle 1, and the
+       two agree within a quarter at tt.
+     - sweep and window at tt in CI
+   * - T5
+     - The RC delay does not track the comparators, and slow devices with low resistors and
+       capacitors were not measured.
+     - low
+     - Measured with the clock-edge deck: phase 2's early copy falls 2.35 and 2.00 ns after the
+       strobe at ss with resistors and capacitors low at −40 and 125 °C, against 1.35 ns for the
+       replica's decision at ss_cold. The settle bench prints the lead at every corner.
+     - settle.strobe_lead_ns in the settle bench's log
+   * - T6
+     - The non-overlap from phase 2's fall to phase 1's rise is 0.92 to 0.94 ns at ff, below the
+       plan's 1 ns.
+     - low
+     - None. The change left it as it was; the bottom-plate order rests on the early copies,
+       which lead by 0.34 to 0.71 ns at every corner.
+     - function_corners and code_step at ff_cold and ff_hot

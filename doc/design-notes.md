@@ -24,7 +24,7 @@ The replica's signal pair is taken a quarter of the way from VRP and VRN to VREF
 
 ### Window bench
 
-The window bench is a command bench. It first measures the differential output impedance of the real amplifier and MDAC held in phase 1 (C2 holding the residue in feedback, C1 sampling the output) by an AC run, fits it with R0 in parallel with a capacitor and four series RC branches, and drives the sub-ADC's residue inputs through that network. Then, inside one ngspice run, it trims Vr at 27 °C and 1.62 V from flag counts and measures both windows at the corner's own temperature and supply.
+The window bench is a command bench. It first measures the output impedance of the real amplifier and MDAC held in phase 2 with the DAC at zero (C1 from the reference to the summing node, C2 in feedback), where the comparators decide, by an AC run. It fits each side's arm with R0 in parallel with a capacitor, a series R-L branch and three series RC branches, and drives each of the sub-ADC's residue inputs through one arm. The R-L branch follows the closed-loop output's rise where the loop gain falls (1.42 kΩ and 0.49 µH at tt), which no RC network follows: four RC branches missed ff_cold by 11 %. The references and VCM come through 10 Ω and VRP and VRN through 50 Ω, as in the converter benches. Then, inside one ngspice run, it trims Vr at 27 °C and 1.62 V from flag counts and measures both windows at the corner's own temperature and supply.
 
 The trip points are found by a 6 mV staircase over ±48 mV and four bisection steps, the last three by a majority of three decisions. The trim then reads the flags at 3.5 mV either side of both trip points. Because the replica's delay depends on the size of its input, the flag count is V-shaped in Vr, so the search comes down from Vr = +30 mV in 6 mV steps, counts a mixed step again with more decisions, and then bisects and interpolates on the upper branch. At the corner a survey at 1.5 mV pitch over ±9 mV finds each window (extended once where a window reaches its end), and passes of nine levels at 0.25 mV pitch, two decisions each, go across each edge until the fit is precise enough, at most five times. The first decision of each transient only settles the bench and is not used. A temperature change inside one run was checked against a separate run at the other temperature with the same seed: the drain currents of two mismatched devices agreed to all printed digits at 27 °C and 125 °C, before and after an alterparam and reset (build/scratch/tempchk.sp).
 
@@ -273,6 +273,8 @@ The gain is 36.9 dB at ff with 1.62 V and 125 °C, below the 37 dB of the ota_ga
 
 **SAMPLE and XFER glitches.** The logic moves SAMPLE and XFER about 0.3 ns after the clock edge, but PH1 and PH2 fall 0.6 to 1.2 ns after it. TRACK fell before PH1E, which broke bottom-plate sampling, and a TRACK glitch drove SMP to 1.26 V. The MDAC now latches SAMPLE while PH2 is high and XFER while PH1 is high.
 
+**Strobe ahead of the phases.** The strobe rose with the clock, and phase 2's early copy fell 0.12 ns later (phase 2 0.6 ns and phase 1 1.8 ns later at tt), so the slowest decisions, which place the window's edges, resolved while the MDAC left phase 2. The converter's first-cycle windows came out 1.6 times the window bench's and 30 mV outward (Windows in the converter, below). The clock that feeds the phase gates now passes two RC stages (res_high_po 0.35/12 and 76 fF each, an inverter pair behind each), and the strobe keeps the undelayed clock, so both phases keep their length and move later together. Phase 2's early copy now falls 2.16 ns after the strobe at tt, 3.51 ns at ss_cold, 2.88 ns at ss_hot, 1.58 ns at ff_cold and 1.63 ns at ff_hot, and 2.35 and 2.00 ns at ss with resistors and capacitors low at −40 and 125 °C (a clock-edge deck of the schematic clock generator with estimated loads, run outside CI). The replica decides its 3.5 mV input in about 0.86 ns at tt, 1.35 ns at ss_cold and 0.68 ns at ff_hot (Decision time, above), so the residue stays driven about 1 ns past the decisions that place the window's edges. The settle bench prints this lead as strobe_lead_ns. The amplify phase's usable length, from phase 2's rise to the strobe, fell by the same 2 ns: at ss_hot it is 19.55 ns against 20.89 ns of settling, so the comparators see the largest step 1.14 mV short of its final value there (0.06 mV at tt, runs set_dly_*). That moves where a flag falls by as much, far inside the redundancy, and C1 still samples the fully settled output. The strobe also falls about 2 ns before phase 1's early copy now, so the comparators' reset kick has that time to decay before C1's sample is taken, where it used to land 0.1 ns before it.
+
 **Hold recovery.** In a hold phase C1's bottom plate moves from its DAC level, up to 0.6 V away, onto the output. With the bottom plate joined to the output at once, the recovery took 32.8 ns at tt. The plate now rests at VCM for the first 2 ns of the hold (a delayed copy of PH1 through Xrph1d and Xcph1d gates the C1-to-output switch, and the zero-level switch closes meanwhile), which halves the charge that the OTA must return.
 
 **Settle bench start.** The bench started with the clock high, before the MDAC had latched SAMPLE, so its first track came only at 100 ns, and an operating point left the outputs wherever the bias mismatch put them. The switched-capacitor common-mode feedback then needed several conversions to pull them back, and with one warm-up conversion the hold recovery at ff_hot read 28 ns instead of 14.4 ns. The bench now starts in phase 2, so the first track comes at 25 ns, and an initial condition puts the outputs at VCM. Two warm-up conversions then give settling times within 0.15 ns of five, and a run takes 28 to 37 CPU-s instead of 93 to 116.
@@ -343,7 +345,7 @@ The first sub-ADC's runs (conv_tt, conv_sscold, conv_sshot, conv_ffcold, conv_ff
 
 **Adaptive conversions in one transient.** A search needs the first-cycle outcome of one conversion before it chooses the next input. The benches run ngspice in pipe mode, stop after each cycle's raw outputs, alter the piecewise-linear input, TEST and FORCE_R sources and resume. A probe that is not flagged is cut after cycle 1 by a reset pulse, so it costs two periods, and a flagged probe runs on to its end and becomes half of the pair. Separate transients in rounds would each pay the start-up and operating point and a two-period reset, about 18 CPU-s at ss_hot (27 CPU-s to a session's first stop, less 3.55 periods of transient at 6 CPU-s a period), against 12 CPU-s for a cut probe in a session, and a flagged probe would need another round to finish, so the stop-resume session was kept. The 24 stops of a conversion cost little: 189 CPU-s for 2.23 conversions in a session against 172 CPU-s for the same deck in one batch transient (probe1 and a copy of its deck, at different loads on this machine).
 
-**Windows in the converter (open).** The converter's own first-cycle windows differ from the window bench's. At tt the sweep (build/lead/sweep3_tt) found comparator 1's trip point at −172.3 mV and comparator 2's at +175.9 mV, with 10 and 9 flagged inputs 1 LSB apart, a full width of about 11 mV. The window bench on the same extracted sub-ADC (build/lead/win_tt) puts the trip points at −140.9 and +143.8 mV with 2Vp of 7.2 and 6.5 mV. The cycle-1 residue at the strobe is t·VIN within 0.2 % (−170.1 mV for −172 mV, build/lead/res_tt), and its common mode is 0.797 V, so neither a transfer error nor the common mode explains the shift. Driving the window bench through the amplifier's impedance in amplify instead of hold moved its trip points by 1.4 mV and Vp by 0.4 mV (scratch copy of the bench, build/lead/exp_amp). About 1 ns after the clock edge that follows the strobe, the output steps by 17 to 50 mV when phase 2 ends, while the slowest decisions still regenerate, but that step points the wrong way to explain an outward shift. The first sub-ADC showed the same ratio of about 1.6 between the converter's and the bench's window widths. Three converter runs at tt with the core changed in a scratch copy split the shift. With the sub-ADC's inputs on ideal static sources, and every other block in place, comparator 1 decided above at −135 mV and flagged at −142 mV, as on the bench (scratch runs r-0.135 to r-0.172). With its inputs on voltage-controlled copies of the amplifier's outputs, which carry the real residue waveform but take no kickback, the first cycle was flagged at an input of −158 mV and decided cleanly at −145 and −172 mV (scratch runs e-0.145, e-0.158, e-0.172). With the direct connection the trip point is −172 mV. About half of the shift therefore comes from the residue waveform around the strobe and half from the comparators' kickback into the amplifier and MDAC, which a linear impedance does not carry: the amplifier's small-signal output impedance in transfer (719 Ω at 1 MHz, 110 Ω at 1 GHz) is close to that in hold, and a bench driven through it in transfer gave −141.0 and +143.5 mV with Vp 4.1 and 3.6 mV (scratch copy of the bench, build/lead/exp_x4). A fourth scratch run held copies of the amplifier's outputs from the clock edge that starts the strobe (an ideal track-and-hold driven by CLK, again without kickback): the first cycle was flagged at −140 and −146 mV and decided cleanly at −152 and −158 mV, so the trip point came back to about −141 mV of residue, as on the bench (scratch runs h-0.140 to h-0.158). The first half of the shift is therefore the residue moving after the clock edge, when phase 2 ends in the MDAC about 0.6 to 1 ns after CLK, while decisions near the threshold are still resolving (about 1 ns from the strobe at tt and 2.3 ns at ss_cold, Decision time above). The architecture lets the residue move once the strobe has risen, but the slowest decisions outlast the non-overlap. Fixes to weigh are a strobe that rises a decision time before phase 2 ends, which takes that time from the amplify phase and the settling budget, or a residue held for the comparators, and the bench must then copy the chosen timing. The second half, from the comparators' kickback into the amplifier and MDAC, is not yet explained. The sweep and the tester procedure find each window from the converter's own outputs, so the thresholds' 20 to 25 mV shift stays within the loop's redundancy and within the tester's ±42 mV search.
+**Windows in the converter.** The converter's first-cycle windows were 1.6 times the window bench's and lay 30 mV outward (build/lead/sweep3_tt: trip points −172.3 and +175.9 mV, 10 and 9 flagged inputs 1 LSB apart, against −140.9 and +143.8 mV and 2Vp of 7.2 and 6.5 mV on the bench, build/lead/win_tt). Scratch copies of the core split it: with the sub-ADC on ideal static residues, or on a track-and-hold of the amplifier's outputs taken at the clock edge, the trip point was the bench's, and on buffered copies that carried the residue's waveform but took no kickback it was about −155 mV. Three causes were found and mended. The slowest decisions resolved while the MDAC left phase 2 (Strobe ahead of the phases, above); with the phases 2 ns behind the strobe the trip points came to −151.3 and +155.8 mV with 7 and 8 flagged inputs (scratch copy with the delay in the clock generator). The bench drove each side through half of the amplifier's arm: its AC run forces ±0.5 A, so the output difference is already one side's arm, and halving it made the source twice as stiff against the comparators' kick. The bench's source was also fitted in phase 1 (719 Ω at 1 MHz), while the comparators now decide in phase 2 (1421 Ω). The kick matters because it is mostly common mode: in the converter the residue's common mode drops by about 12 mV for a nanosecond after the strobe (waveforms of a scratch converter run at tt), which weakens the signal pair against the reference pair and moves both trip points outward. After the fixes the bench at tt centres the windows at −149.0 and +152.1 mV with Vp of 4.39 and 4.05 mV (build/lead/win_rl_tt, Vr trimmed to 4.575 mV, sub-ADC extracted), and the sweep at Vr = 4.6 mV flags 9 and 8 inputs 1 LSB apart (about 10.5 and 9.4 mV) around flips at −152.7 and +155.6 mV of input, that is −151.0 and +153.9 mV of residue with t = 0.989 (build/lead/sw_dly_tt). The converter's windows are 1.16 to 1.20 times the bench's, within a quarter, at the sweep's resolution of 1 LSB. Cycle 1 is decided in the transfer configuration, whose output impedance is lower than in amplify, while the bench models the amplify phase of cycles 2 to 12.
 
 **Flip point inside the window.** The comparators' own decisions inside a window are replaced by R, and in the converter they fell almost all one way, so their flip sat at one edge of the window and flags 6.5 mV from it counted as misses. The sweep now places the flip between the unflagged decisions, which are the ones the converter uses, and counts a flag as a miss when it lies more than 6 mV from that point.
 
