@@ -182,7 +182,13 @@ def source_lines(network, side, node):
     """One side of the residue source: the fitted arm between source and input."""
     r0, ca, inductor_resistance, inductance, *pairs = network
     lines = [f"R0{side} s{side} {node} {r0:.4g}", f"Ca{side} s{side} {node} {ca:.4g}",
-             f"RL{side} s{side} l{side} {inductor_resistance:.4g}", f"LL{side} l{side} {node} {inductance:.4g}"]
+             f"RL{side} s{side} l{side} {inductor_resistance:.4g}"]
+
+    # Make the inductance a gyrator with 1 mS on a capacitor of L times 1 uS. With an inductor
+    # element and the tightened charge tolerance, 15 of 20 mismatch samples at ss_hot stopped
+    # with a timestep too small where the residue steps.
+    lines += [f"GLA{side} 0 x{side} l{side} {node} 1m", f"CLX{side} x{side} 0 {inductance * 1e-6:.4g}",
+              f"GLB{side} l{side} {node} x{side} 0 1m"]
     for index, (resistance, capacitance) in enumerate(zip(pairs[0::2], pairs[1::2]), 1):
         # a branch fitted as a bare capacitor keeps a milliohm so that its node is defined
         lines.append(f"R{index}{side} s{side} b{index}{side} {max(resistance, 1e-3):.4g}")

@@ -31,7 +31,7 @@ A test mode (TEST, FORCE_R) freezes the calibration, forces R and brings out the
                                       +----------------+
 ```
 
-The analog leaves are hand-written SPICE subcircuits in `cells/`, and `cells/pigmet_core.spice` wires them. The logic is SystemVerilog in `rtl/`. In the whole-converter benches it runs inside ngspice through d_cosim with Verilator, and each of its outputs drives a transistor inverter inside the core.
+The strobe rises with the clock, and the clock generator's phases follow about 2 ns later (1.6 to 3.5 ns over the corners), so the comparators decide while the amplifier still holds the residue in phase 2. The analog leaves are hand-written SPICE subcircuits in `cells/`, and `cells/pigmet_core.spice` wires them. The logic is SystemVerilog in `rtl/`. In the whole-converter benches it runs inside ngspice through d_cosim with Verilator, and each of its outputs drives a transistor inverter inside the core.
 
 ## Results
 
@@ -83,7 +83,7 @@ It builds the d_cosim library and the sub-ADC layout, runs the pytest suite and 
 |---|---|
 | `make` | Converts the inputs of DEMO_INPUTS at tt and prints them |
 | `make layout` | Draws the sub-ADC (build/layout/pigmet_subadc.gds) |
-| `make network` | Refits the amplifier's hold impedance at every corner into benches/amplifier_network.json, which the sub-ADC's own configuration reads |
+| `make network` | Refits the amplifier's output impedance in the amplify phase at every corner into benches/amplifier_network.json, which the sub-ADC's own configuration reads |
 | `make mutations` | Plants the listed mistakes in copies of the measurement code and says which the tests catch |
 | `make sweep-wide` | Sweeps WIDE_STEPS LSB either side of each trip point at typical |
 
@@ -97,7 +97,7 @@ The procedure in `pigmet/tester.py` works as follows:
 
 1. Vr is trimmed at 27 °C and 1.62 V so that the flag count either side of each trip point gives Vp near 3.5 mV (the window bench carries this step out on the sub-ADC).
 2. Each first-cycle window is found from the raw outputs. A probe starts at the nominal input, steps outwards by 3, 6, 12 and 24 mV up to ±42 mV on the side that the comparator's own decision points to, and bisects to 0.5 mV. A probe that is not flagged is cut after cycle 1.
-3. The flagged input is converted with FORCE_R at 1 and at 0. The code with R = 1 less the code with R = 0 is the foreground β.
+3. The flagged input is converted with FORCE_R at 1 and at 0. If either conversion is not flagged in cycle 1, the input moves 1 mV towards the trip point and both are converted again, up to three times, because near a window's edge the flag follows the conversion's history by a millivolt or more. The code with R = 1 less the code with R = 0 is the foreground β.
 4. G is solved so that the mean β of the pairs at both thresholds is zero, with each code rebuilt as Σ S(k)·G^−k.
 5. The code step at −1/4 and the DC codes are then judged on conversions that the solve did not use.
 
