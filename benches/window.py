@@ -358,13 +358,15 @@ def locate(bench, vr):
 
 
 def flag_fraction(bench, centres, vr, repeat):
-    """Fraction of decisions flagged at TARGET_VP either side of both trip points."""
+    """Fraction of decisions flagged at TARGET_VP either side of the trip point, for the
+    comparator whose window is the narrower. A count over both let one window close at ss_hot
+    while the other stayed wide."""
     levels = []
     for centre in centres:
         levels += [centre - TARGET_VP, centre + TARGET_VP]
     outcome = bench.decide(np.repeat(levels, repeat), vr)
     flags = np.concatenate([outcome[: 2 * repeat, 2], outcome[2 * repeat:, 3]])
-    fraction = float(flags.mean())
+    fraction = float(min(outcome[: 2 * repeat, 2].mean(), outcome[2 * repeat:, 3].mean()))
     print(f"window: trim Vr {vr * 1e3:+7.3f} mV, {flags.sum()} of {flags.size} flagged", flush=True)
     return fraction
 
