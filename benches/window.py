@@ -359,8 +359,8 @@ def locate(bench, vr):
 
 def flag_fraction(bench, centres, vr, repeat):
     """Fraction of decisions flagged at TARGET_VP either side of the trip point, for the
-    comparator whose window is the narrower. A count over both let one window close at ss_hot
-    while the other stayed wide."""
+    comparator whose window is the narrower. A count over both comparators let the narrower
+    window close at ss_hot in a mismatch sample."""
     levels = []
     for centre in centres:
         levels += [centre - TARGET_VP, centre + TARGET_VP]

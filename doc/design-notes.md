@@ -26,7 +26,7 @@ The replica's signal pair is taken a quarter of the way from VRP and VRN to VREF
 
 The window bench is a command bench. It first measures the output impedance of the real amplifier and MDAC held in phase 2 with the DAC at zero (C1 from the reference to the summing node, C2 in feedback), where the comparators decide, by an AC run. It fits each side's arm with R0 in parallel with a capacitor, a series R-L branch and three series RC branches, and drives each of the sub-ADC's residue inputs through one arm. The R-L branch follows the closed-loop output's rise where the loop gain falls (1.42 kΩ and 0.49 µH at tt), which no RC network follows: four RC branches missed ff_cold by 11 %. The bench makes the inductance a gyrator (two 1 mS transconductors on a capacitor of L times 1 µS). The references and VCM come through 10 Ω and VRP and VRN through 50 Ω, as in the converter benches. Then, inside one ngspice run, it trims Vr at 27 °C and 1.62 V from flag counts and measures both windows at the corner's own temperature and supply.
 
-The trip points are found by a 6 mV staircase over ±48 mV and four bisection steps, the last three by a majority of three decisions. The trim then reads the flags at 3.5 mV either side of both trip points. Because the replica's delay depends on the size of its input, the flag count is V-shaped in Vr, so the search comes down from Vr = +30 mV in 6 mV steps, counts a mixed step again with more decisions, and then bisects and interpolates on the upper branch. At the corner a survey at 1.5 mV pitch over ±9 mV finds each window (extended once where a window reaches its end), and passes of nine levels at 0.25 mV pitch, two decisions each, go across each edge until the fit is precise enough, at most five times. The first decision of each transient only settles the bench and is not used. A temperature change inside one run was checked against a separate run at the other temperature with the same seed: the drain currents of two mismatched devices agreed to all printed digits at 27 °C and 125 °C, before and after an alterparam and reset (build/scratch/tempchk.sp).
+The trip points are found by a 6 mV staircase over ±48 mV and four bisection steps, the last three by a majority of three decisions. The trim then reads the flags at 3.5 mV either side of both trip points and takes the fraction flagged of the comparator whose window is the narrower, so that both windows reach the target at the trim. With the fraction counted over both comparators, the narrower window of ss_hot's mismatch sample 11 closed at 125 °C (build/lead/mm_gy_ss_hot). Because the replica's delay depends on the size of its input, the flag count is V-shaped in Vr, so the search comes down from Vr = +30 mV in 6 mV steps, counts a mixed step again with more decisions, and then bisects and interpolates on the upper branch. At the corner a survey at 1.5 mV pitch over ±9 mV finds each window (extended once where a window reaches its end), and passes of nine levels at 0.25 mV pitch, two decisions each, go across each edge until the fit is precise enough, at most five times. The first decision of each transient only settles the bench and is not used. A temperature change inside one run was checked against a separate run at the other temperature with the same seed: the drain currents of two mismatched devices agreed to all printed digits at 27 °C and 125 °C, before and after an alterparam and reset (build/scratch/tempchk.sp).
 
 The window fit is a maximum-likelihood fit of a rectangle blurred by Gaussian noise to the flag counts. It fails when it does not converge, when its covariance is not finite, when the fitted noise is below a quarter of the level pitch (the edges are then not located), or when the standard error of Vp exceeds a tenth of Vp.
 
@@ -99,6 +99,7 @@ These come from the schematic with ideal DC sources and no mismatch (build/decis
 | build/w2_tt | Trim walked to ever more negative Vr | The window is V-shaped in Vr about the replica's trip point, and the search assumed it rising | Scan down from +40 mV, then refine on the upper branch |
 | build/w3_ss_cold | Impedance fit missed by 0.107 | Three RC branches do not follow the ss_cold impedance above 10 GHz | Four branches and a few starting ladders |
 | CI run of commit 47b728f | The window bench at ss_hot and 18 of 40 mismatch samples stopped with a timestep too small where the residue steps | The fitted R-L branch as an inductor element, with the tightened charge tolerance | The inductance is a gyrator on a capacitor; ss_hot's 20 samples then ran (build/lead/mm_gy_ss_hot) |
+| build/lead/mm_gy_ss_hot | Comparator 2's window closed at 125 °C in mismatch sample 11 (comparator 1's 0.8 mV), after a trim to 15.7 mV | The trim counted the flags of both comparators together, and at ss_hot every window is about 1.5 mV narrower than at the trim | The trim brings the narrower window to the target; the 20 samples at ss_hot then gave 2Vp of 2.4 to 10.1 mV and at ss_cold 4.5 to 12.7 mV, none closed (scratch copies of the bench) |
 | build/w3_ff_hot, build/w4_ss_cold | Vp 5.96 and 6.31 mV at ff_hot, 2.63 mV at ss_cold, although the replica tracked the slice within a few picoseconds in DC | The trip points came from a 3 mV staircase, and a trip point a few millivolts off flattens the trim's flag count, so the trim landed anywhere within a few millivolts of its target | Bisect the trip points after the staircase, majority of three in the last steps |
 | build/w5_ss_hot | Trim scanned past the closed part of the V to -32 mV | A 2-of-4 count at one step read as half, and 8 mV steps can step over the region where fewer than half the target decisions flag | 6 mV steps, and a mixed count is counted again with more decisions |
 | build/w5_ss_cold, build/w6_ss_cold, build/x_ss_trim | Vp at ss_cold 0.65 times Vp at ss, 27 °C, and every window centred about 2 mV below its trip point | The ready detector reached RDY 46 ps (tt) to 54 ps (ss_cold) later when OUTB fell than when OUTA fell (build/scratch/xsize.py). The slow rising edges of the skewed inverters turned the OAI21's series PMOS order and the NAND's stack into a direction-dependent delay. The replica always decides one way, so the window's two edges were unequal and scaled with the corner's time constant | Minimum-width NAND and OAI pull-ups, which only act in reset, and the OAI's PMOS stack in the reverse order of the NAND's: both directions within 4 ps at tt, ss_cold and ff_hot |
