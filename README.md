@@ -56,7 +56,7 @@ These are the figures of the sign-off rows from the CI runs of 2026-12-20 on com
 
 The drawn sub-ADC passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and meets window_vp on its own at tt, ss_cold and ff_hot (`signoff/pigmet_subadc.toml`, SIGNOFF PASS). Its area is 18,803 µm² and its extracted wiring capacitance 1,280 fF (same CI run). Both planted faults are caught: the crossed quad unit fails LVS, and the cross-wired flags fail window_vp.
 
-The converter's own first-cycle windows are wider than the window bench's and lie 12 to 42 mV outside the nominal inputs (at tt the sweep flagged 10 inputs 1 LSB apart at each threshold, about 1.6 times the bench's 2Vp). The tester procedure finds them from the converter's outputs, but at ff_cold comparator 2's window pair lay at +193.5 mV, at the end of the search's ±42 mV span. This is listed in `signoff/pending` with the other open items and the parts of the specification that are not built yet, and CI prints that list.
+The table above predates the clock generator's phase delay and the reworked window bench. The last CI run (commit 415f096, 936 s wall, 107.5 CPU-minutes) missed window_vp at ff_cold with 6.148 mV against 6 mV, because the per-die trim scattered from 3.25 to 4.59 mV for the same fast die, so the macro's sign-off failed and the flag-swap fault could not be judged. In that run window_mismatch was met (worst 12.705 mV, ss_cold sample 6), and at tt the sweep's first-cycle windows (7 and 8 flagged inputs 1 LSB apart) were 1.05 and 1.23 times the window bench's 2Vp of 7.8 and 7.6 mV.
 
 ## Using it
 
