@@ -80,9 +80,9 @@ def amplifier_network(env):
     with the DAC at zero: C1 from the reference to the summing node, C2 in feedback. The
     inductors only set the operating point (outputs at VCM, summing nodes at VCMI, latches in
     hold mode); above 1 MHz they are open. With 0.5 A into one output and out of the other,
-    the output difference is one side's series arm. The common-mode impedance lies within
-    about 10 % of that arm above 300 MHz, where a comparator's kick lies, so each side of the
-    source gets the arm."""
+    the output difference is one side's series arm, and each side of the source gets the arm.
+    The common-mode impedance is not fitted: at tt it lies 7 % above the arm from 300 MHz to
+    1 GHz and 21 to 34 % above it from 3 to 10 GHz."""
     folder = Path(env["SIGNOFF_DIR"]) / "amplifier"
     folder.mkdir(exist_ok=True)
     vdd = float(env["SIGNOFF_VDD"])
@@ -365,10 +365,10 @@ def flag_fraction(bench, centres, vr, repeat):
     for centre in centres:
         levels += [centre - TARGET_VP, centre + TARGET_VP]
     outcome = bench.decide(np.repeat(levels, repeat), vr)
-    flags = np.concatenate([outcome[: 2 * repeat, 2], outcome[2 * repeat:, 3]])
-    fraction = float(min(outcome[: 2 * repeat, 2].mean(), outcome[2 * repeat:, 3].mean()))
-    print(f"window: trim Vr {vr * 1e3:+7.3f} mV, {flags.sum()} of {flags.size} flagged", flush=True)
-    return fraction
+    flags = [outcome[: 2 * repeat, 2], outcome[2 * repeat:, 3]]
+    counts = " and ".join(f"{column.sum()} of {column.size}" for column in flags)
+    print(f"window: trim Vr {vr * 1e3:+7.3f} mV, {counts} flagged", flush=True)
+    return float(min(column.mean() for column in flags))
 
 
 def trim(bench, centres):
