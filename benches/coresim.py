@@ -28,8 +28,8 @@ READ_DELAY = 5e-9
 SIMULATION_LIMIT = 40e-6
 VCM, VCMI, VREFP, VREFN = 0.80, 0.50, 1.10, 0.50
 # Vr as the tester trims it on a typical die at 27 C and 1.62 V, on the extracted sub-ADC
-# (window bench at tt, 4.125 mV, rounded). The corners keep it, as a die keeps its trim.
-VR = 4.1e-3
+# (window bench at tt, run wt6_tt: 3.844 mV, rounded). The corners keep it, as a die keeps its trim.
+VR = 3.8e-3
 VRP, VRN = VCM + VR / 2, VCM - VR / 2
 IBIAS = 10e-6
 COSIM = ROOT / "build" / "cosim" / "pigmet_cosim.so"

@@ -36,7 +36,9 @@ TARGET_VP = 3.5e-3
 TRIM_START, TRIM_LOW, TRIM_SCAN = 30e-3, -30e-3, 6e-3
 TRIM_STEPS = 5
 TRIM_COARSE_REPEAT = 1
-TRIM_FINE_REPEAT = 2
+# A fine count takes 12 decisions a comparator. With 4, the same fast die trimmed to 3.25 and
+# 4.59 mV in two runs, and the higher trim put ff_cold's wider window over 6 mV.
+TRIM_FINE_REPEAT = 6
 
 # Thresholds are located over about 4 sigma of the slices' offset spread, 10.4 mV at ss_cold,
 # then bisected with these repeats, because the trim's flag count flattens when a trip point is
@@ -44,10 +46,11 @@ TRIM_FINE_REPEAT = 2
 LOCATE_SPAN, LOCATE_PITCH = 48e-3, 6e-3
 BISECTION = (1, 3, 3, 3)
 # Window passes: a survey around each trip point, then dense levels across each edge, repeated
-# until the fit is precise enough or the passes run out.
+# until the fit is precise enough or the passes run out. A window below 1 mV needs more than five
+# passes (ss_hot mismatch sample 10 reached 0.732 +- 0.076 mV after five).
 SURVEY_SPAN, SURVEY_PITCH = 9e-3, 1.5e-3
-EDGE_SPAN, EDGE_PITCH, EDGE_REPEAT, EDGE_PASSES = 1e-3, 0.25e-3, 2, 5
-DECISION_LIMIT = 600
+EDGE_SPAN, EDGE_PITCH, EDGE_REPEAT, EDGE_PASSES = 1e-3, 0.25e-3, 2, 8
+DECISION_LIMIT = 800
 
 # Decisions differ from the replica's by a few picoseconds near the window edges, so the charge
 # tolerance is tightened about a hundredfold. The default let the ready edges wander by 10 to

@@ -100,6 +100,7 @@ These come from the schematic with ideal DC sources and no mismatch (build/decis
 | build/w3_ss_cold | Impedance fit missed by 0.107 | Three RC branches do not follow the ss_cold impedance above 10 GHz | Four branches and a few starting ladders |
 | CI run of commit 47b728f | The window bench at ss_hot and 18 of 40 mismatch samples stopped with a timestep too small where the residue steps | The fitted R-L branch as an inductor element, with the tightened charge tolerance | The inductance is a gyrator on a capacitor; ss_hot's 20 samples then ran (build/lead/mm_gy_ss_hot) |
 | build/lead/mm_gy_ss_hot | Comparator 2's window closed at 125 °C in mismatch sample 11 (comparator 1's 0.8 mV), after a trim to 15.7 mV | The trim counted the flags of both comparators together, and at ss_hot every window is about 1.5 mV narrower than at the trim | The trim brings the narrower window to the target; the 20 samples at ss_hot then gave 2Vp of 2.4 to 10.1 mV and at ss_cold 4.5 to 12.7 mV, none closed (scratch copies of the bench) |
+| CI run of commit 415f096 | window_vp read 6.148 mV at ff_cold | The same fast die trimmed to 4.59 mV in the ff_cold run and 3.25 mV in the ff_hot run, because each fine count took only 4 decisions a comparator | 12 decisions a comparator in each fine count: the two fast runs then trimmed to 2.875 and 2.94 mV and the five corners read 2.9 to 4.7 mV (build/lead/wt6_*) |
 | build/w3_ff_hot, build/w4_ss_cold | Vp 5.96 and 6.31 mV at ff_hot, 2.63 mV at ss_cold, although the replica tracked the slice within a few picoseconds in DC | The trip points came from a 3 mV staircase, and a trip point a few millivolts off flattens the trim's flag count, so the trim landed anywhere within a few millivolts of its target | Bisect the trip points after the staircase, majority of three in the last steps |
 | build/w5_ss_hot | Trim scanned past the closed part of the V to -32 mV | A 2-of-4 count at one step read as half, and 8 mV steps can step over the region where fewer than half the target decisions flag | 6 mV steps, and a mixed count is counted again with more decisions |
 | build/w5_ss_cold, build/w6_ss_cold, build/x_ss_trim | Vp at ss_cold 0.65 times Vp at ss, 27 °C, and every window centred about 2 mV below its trip point | The ready detector reached RDY 46 ps (tt) to 54 ps (ss_cold) later when OUTB fell than when OUTA fell (build/scratch/xsize.py). The slow rising edges of the skewed inverters turned the OAI21's series PMOS order and the NAND's stack into a direction-dependent delay. The replica always decides one way, so the window's two edges were unequal and scaled with the corner's time constant | Minimum-width NAND and OAI pull-ups, which only act in reset, and the OAI's PMOS stack in the reverse order of the NAND's: both directions within 4 ps at tt, ss_cold and ff_hot |
