@@ -13,8 +13,11 @@ FIRST_STEP_V = 0.003
 RESOLUTION_V = 0.0005
 RETRIES = 3
 # Near a window's edge the first-cycle flag follows the conversion's history by a millivolt or
-# more (ff_cold), so a pair that leaves the window is retried 1 mV further in.
+# more (ff_cold), so a pair that leaves the window is retried 1 mV further in. Unflagged probes on
+# the way in do not count as retries, up to WALK_PROBES of them: at ff_cold the first conversion
+# flagged 3 mV below the window, and the walk back to it used up every retry.
 INWARD_STEP_V = 0.001
+WALK_PROBES = 6
 
 
 class WindowNotFound(RuntimeError):
@@ -140,7 +143,7 @@ def _bracket_flip(above, threshold, span, first_step, resolution, unseen=""):
 
 
 def find_window(convert, threshold, span=SPAN_V, first_step=FIRST_STEP_V, resolution=RESOLUTION_V,
-                force_r=1, retries=RETRIES, inward_step=INWARD_STEP_V, log=print):
+                force_r=1, retries=RETRIES, inward_step=INWARD_STEP_V, walk=WALK_PROBES, log=print):
     """Find an input flagged in cycle 1 by one comparator and convert it with both FORCE_R.
 
     convert(vin, force_r, finish) converts one differential input. finish(first) is given the
@@ -183,7 +186,8 @@ def find_window(convert, threshold, span=SPAN_V, first_step=FIRST_STEP_V, resolu
     # Convert the flagged input with the other R, moving inwards if either leaves the window
     found = locate()
     other = 1 - force_r
-    for attempt in range(retries):
+    failed = 0
+    for _ in range(retries + walk):
         if flagged(found.first):
             partner = _checked(convert(found.vin, other, flagged), found.vin, other)
             search.probes.append(partner)
@@ -193,6 +197,9 @@ def find_window(convert, threshold, span=SPAN_V, first_step=FIRST_STEP_V, resolu
                 search.vin = found.vin
                 log(f"comparator {threshold}: window pair at {found.vin * 1e3:+.3f} mV")
                 return search
+            failed += 1
+            if failed == retries:
+                break
             outside = partner
         else:
             outside = found

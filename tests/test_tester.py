@@ -256,6 +256,28 @@ def test_search_moves_inwards_when_the_partner_leaves_the_window():
     assert len(search.probes) == 4 and search.vin > nominal_input(1)
 
 
+def test_search_walks_back_from_a_stray_first_flag():
+    # The first conversion flags at the nominal input, 3 mV below a window that starts at
+    # +3.5 mV, and every later conversion sees the true window
+    tester = LoopTester(vp_v=1.5e-3, offsets_v=(0.0, 5e-3))
+    state = {"first": True}
+
+    def stray(vin, force_r, finish):
+        if not state["first"]:
+            return tester(vin, force_r, finish)
+        state["first"] = False
+        true = tester.conversion(vin, force_r)
+        columns = {name: getattr(true, name).copy() for name in ("d1", "d2", "f1", "f2", "r")}
+        columns["f2"][0], columns["r"][0] = True, bool(force_r)
+        conversion = Conversion(**columns)
+        return Outcome(vin, force_r, FirstCycle.of(conversion), conversion)
+
+    print("a stray flag on the first conversion, 3 mV below comparator 2's window")
+    search = find_window(stray, 2, log=quiet)
+    assert search.pair is not None
+    assert search.vin > nominal_input(2) + 3e-3
+
+
 def test_search_rejects_a_callback_that_answers_another_input():
     tester = LoopTester()
 
