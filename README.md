@@ -35,28 +35,28 @@ The strobe rises with the clock, and the clock generator's phases follow about 2
 
 ## Results
 
-These are the figures of the sign-off rows from the CI run of 2026-12-20 on commit 415f096 (`.ci/run` on a clean clone, `signoff run` of both configurations, verdicts SIGNOFF PASS for the sub-ADC and SIGNOFF FAIL for the macro), at the corners of the locked limits. The sub-ADC is simulated from its extracted layout in every bench; the other blocks are simulated from their schematics, because they are not drawn yet. No figure comes from a model yet. Worst is the value nearest its limit over the five corners, and over 20 mismatch samples at ss_cold and ss_hot for the mismatch rows.
+These are the figures of the sign-off rows from the CI run of 2026-12-20 on commit 4301160 (`.ci/run` on a clean clone, `signoff run` of both configurations, verdicts SIGNOFF PASS for the sub-ADC and SIGNOFF OPEN for the macro, exit 0), at the corners of the locked limits. The sub-ADC is simulated from its extracted layout in every bench; the other blocks are simulated from their schematics, because they are not drawn yet. No figure comes from a model yet. Worst is the value nearest its limit over the five corners, and over 20 mismatch samples at ss_cold and ss_hot for the mismatch rows.
 
 | Row | Limit | tt | Worst (corner) | Netlist | Status |
 |---|---|---|---|---|---|
-| window_vp (window.vp_mv) | 1.5 to 6 mV | 3.81 and 3.91 mV | 6.148 mV (ff_cold), lowest 2.48 mV (ss_hot) | sub-ADC extracted | missed at ff_cold |
-| window_mismatch (window.width_mv) | ≤ 14 mV, every sample | | 12.705 mV (ss_cold, sample 6) | sub-ADC extracted | met |
-| window_mismatch_stretch | ≤ 8 mV, every sample | | 12.705 mV (ss_cold, sample 6), 18 of 40 samples above 8 mV | sub-ADC extracted | stretch, not met |
+| window_vp (window.vp_mv) | 1.5 to 6 mV | 3.76 and 3.69 mV | 2.90 mV (ss_hot), highest 4.70 mV (ff_cold) | sub-ADC extracted | met |
+| window_mismatch (window.width_mv) | ≤ 14 mV, every sample | | 13.15 mV (ss_cold, sample 10), narrowest 2.02 mV (ss_hot, sample 10) | sub-ADC extracted | met |
+| window_mismatch_stretch | ≤ 8 mV, every sample | | 13.15 mV (ss_cold, sample 10), 18 of 40 samples above 8 mV | sub-ADC extracted | stretch, not met |
 | residue_settling (settle.time_ns) | ≤ 25 ns | 14.49 ns | 20.89 ns (ss_hot) | schematic | met |
 | ota_phase_margin (ota.pm_deg) | ≥ 60° | 69.5° | 66.1° (ss_cold) | schematic | met |
 | cmfb_phase_margin (ota.cm_pm_deg) | ≥ 60° | 73.3° | 71.7° (ss_hot) | schematic | met |
 | ota_gain (ota.gain_db) | 37 to 43 dB at tt | 40.02 dB | | schematic | met |
 | cm_startup (startup.cm_error_mv) | ≤ 20 mV | 1.21 mV | 4.98 mV (ff_hot) | schematic | met |
 | function_typical (sweep.misses) | 0 at tt | 0 | | sub-ADC extracted | met |
-| function_corners (convert.dc_error_lsb) | ≤ 2 LSB | 0.015 LSB | 0.100 LSB (ff_hot) | sub-ADC extracted | met |
-| code_step (convert.step_lsb) | 0 to 2 LSB | 1.092 LSB | 0.846 and 1.133 LSB (ff_hot, ss_hot) | sub-ADC extracted | met |
+| function_corners (convert.dc_error_lsb) | ≤ 2 LSB | 0.014 LSB | 0.076 LSB (ss_cold) | sub-ADC extracted | met |
+| code_step (convert.step_lsb) | 0 to 2 LSB | 1.106 LSB | 0.826 and 1.153 LSB (ss_cold, ff_cold) | sub-ADC extracted | met |
 | switch_stress (settle.switch_margin_mv, the project's own row) | ≥ 0 mV | −4.85 mV | −5.77 mV (ss_cold) | schematic | pending, three attempts in doc/attempts |
 | power (power.power_mw) | ≤ 1.3 mW at tt | transistors 1.041 mW, logic not yet reported | | sub-ADC extracted | pending |
 | model_agreement, calibrated_sndr, logic_bench, logic_reset, flow_violations, flow_slack | | not built | | | pending |
 
-The drawn sub-ADC passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and meets window_vp on its own at tt, ss_cold and ff_hot (`signoff/pigmet_subadc.toml`, SIGNOFF PASS). Its area is 18,803 µm² (same CI run) and its extracted wiring capacitance 1,280 fF (CI run of 0198b9c; the layout has not changed since). The crossed quad unit, the layout's planted fault, fails LVS. The cross-wired flags could not be judged in that run, because window_vp fails at ff_cold without them; in the CI run of 0198b9c they failed window_vp.
+The drawn sub-ADC passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and meets window_vp on its own at tt, ss_cold and ff_hot (`signoff/pigmet_subadc.toml`, SIGNOFF PASS). Its area is 18,803 µm² (same CI run) and its extracted wiring capacitance 1,280 fF (CI run of 0198b9c; the layout has not changed since). Both planted faults are caught in that run: the crossed quad unit fails LVS, and the cross-wired flags fail window_vp.
 
-In that run window_vp missed at ff_cold, because the per-die trim scattered from 3.25 to 4.59 mV for the same fast die, so the macro's sign-off failed and the flag-swap fault could not be judged, since window_vp fails without it. At tt the sweep's first-cycle windows (7 and 8 flagged inputs 1 LSB apart) were 1.05 and 1.23 times the window bench's 2Vp of 7.8 and 7.6 mV.
+The converter's own first-cycle windows agree with the window bench's at tt: in the same run the sweep flagged 7 and 6 inputs 1 LSB apart (about 8.2 and 7.0 mV) around flips at −152.7 and +155.6 mV of input, against the bench's 2Vp of 7.52 and 7.38 mV centred at −149.3 and +152.4 mV of residue, 1.09 and 0.95 times. The strobe rises about 2 ns before the phases move, so the comparators decide on a residue that the amplifier still holds (doc/design-notes.md).
 
 ## Using it
 
@@ -97,7 +97,7 @@ The procedure in `pigmet/tester.py` works as follows:
 
 1. Vr is trimmed at 27 °C and 1.62 V so that the flag count either side of each trip point gives Vp near 3.5 mV (the window bench carries this step out on the sub-ADC).
 2. Each first-cycle window is found from the raw outputs. A probe starts at the nominal input, steps outwards by 3, 6, 12 and 24 mV up to ±42 mV on the side that the comparator's own decision points to, and bisects to 0.5 mV. A probe that is not flagged is cut after cycle 1.
-3. The flagged input is converted with FORCE_R at 1 and at 0. If either conversion is not flagged in cycle 1, the input moves 1 mV towards the trip point and both are converted again, up to three times, because near a window's edge the flag follows the conversion's history by a millivolt or more. The code with R = 1 less the code with R = 0 is the foreground β.
+3. The flagged input is converted with FORCE_R at 1 and at 0. If either conversion is not flagged in cycle 1, the input moves 1 mV towards the trip point and is probed again, because near a window's edge the flag follows the conversion's history by a millivolt or more. A flagged probe is paired again; the search gives up after three failed pairs or six unflagged probes on the way in. The code with R = 1 less the code with R = 0 is the foreground β.
 4. G is solved so that the mean β of the pairs at both thresholds is zero, with each code rebuilt as Σ S(k)·G^−k.
 5. The code step at −1/4 and the DC codes are then judged on conversions that the solve did not use.
 
@@ -114,12 +114,12 @@ A conversion of the whole converter took 14 to 17 CPU-s with the extracted sub-A
 | Bench | Corners | Parts side by side | Conversions a run | Limit a part |
 |---|---|---|---|---|
 | sweep | tt | 4 | 44.40 | 14 |
-| convert | every corner | 2 | 10.45 (tt, ss_cold, ff_hot) to 12.12 (ff_cold) | 9 |
+| convert | every corner | 2 | 10.45 (ff_hot) to 12.37 (ff_cold) | 9 |
 | power | tt | 1 | 2.23 | 3 |
 
-The conversion counts are those printed in the CI run of commit 415f096. The three benches simulated 100.8 conversions, and at most 149 at their limits, against the 180 allowed. The window bench took 64.5 to 66.8 CPU-s of transient at the five corners and 55.1 to 93.5 CPU-s over all its runs in that CI run, trim included; it runs at five corners, 40 mismatch samples, three corners of the sub-ADC's own configuration and the planted flag swap.
+The conversion counts are those printed in the CI run of commit 4301160. The three benches simulated 102.7 conversions, and at most 149 at their limits, against the 180 allowed. The window bench took 63.6 to 79.9 CPU-s of transient at the five corners and 63.6 to 148.2 CPU-s over all its runs in that CI run, trim included; it runs at five corners, 40 mismatch samples, three corners of the sub-ADC's own configuration and the planted flag swap.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 936 s of wall time and 6448 CPU-s, 107.5 CPU-minutes, on commit 415f096, which `.ci/run` prints at its end; that run failed on window_vp at ff_cold. On a 2-core machine it would take about 54 minutes if the work divided evenly between the cores, an estimate that was not measured.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1054 s of wall time and 7326 CPU-s, 122.1 CPU-minutes, on commit 4301160, which `.ci/run` prints at its end. On a 2-core machine it would take about 61 minutes if the work divided evenly between the cores, an estimate that was not measured.
 
 ## Documents
 

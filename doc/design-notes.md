@@ -348,7 +348,9 @@ The first sub-ADC's runs (conv_tt, conv_sscold, conv_sshot, conv_ffcold, conv_ff
 
 **Adaptive conversions in one transient.** A search needs the first-cycle outcome of one conversion before it chooses the next input. The benches run ngspice in pipe mode, stop after each cycle's raw outputs, alter the piecewise-linear input, TEST and FORCE_R sources and resume. A probe that is not flagged is cut after cycle 1 by a reset pulse, so it costs two periods, and a flagged probe runs on to its end and becomes half of the pair. Separate transients in rounds would each pay the start-up and operating point and a two-period reset, about 18 CPU-s at ss_hot (27 CPU-s to a session's first stop, less 3.55 periods of transient at 6 CPU-s a period), against 12 CPU-s for a cut probe in a session, and a flagged probe would need another round to finish, so the stop-resume session was kept. The 24 stops of a conversion cost little: 189 CPU-s for 2.23 conversions in a session against 172 CPU-s for the same deck in one batch transient (probe1 and a copy of its deck, at different loads on this machine).
 
-**Windows in the converter.** The converter's first-cycle windows were 1.6 times the window bench's and lay 30 mV outward (build/lead/sweep3_tt: trip points −172.3 and +175.9 mV, 10 and 9 flagged inputs 1 LSB apart, against −140.9 and +143.8 mV and 2Vp of 7.2 and 6.5 mV on the bench, build/lead/win_tt). Scratch copies of the core split it: with the sub-ADC on ideal static residues, or on a track-and-hold of the amplifier's outputs taken at the clock edge, the trip point was the bench's, and on buffered copies that carried the residue's waveform but took no kickback it was about −155 mV. Three causes were found and mended. The slowest decisions resolved while the MDAC left phase 2 (Strobe ahead of the phases, above); with the phases 2 ns behind the strobe the trip points came to −151.3 and +155.8 mV with 7 and 8 flagged inputs (scratch copy with the delay in the clock generator). The bench drove each side through half of the amplifier's arm: its AC run forces ±0.5 A, so the output difference is already one side's arm, and halving it made the source twice as stiff against the comparators' kick. The bench's source was also fitted in phase 1 (719 Ω at 1 MHz), while the comparators now decide in phase 2 (1421 Ω). The kick matters because it is mostly common mode: in the converter the residue's common mode drops by about 12 mV for a nanosecond after the strobe (waveforms of a scratch converter run at tt), which weakens the signal pair against the reference pair and moves both trip points outward. After the fixes the bench at tt centres the windows at −149.0 and +152.1 mV with Vp of 4.39 and 4.05 mV (build/lead/win_rl_tt, Vr trimmed to 4.575 mV, sub-ADC extracted), and the sweep at Vr = 4.6 mV flags 9 and 8 inputs 1 LSB apart (about 10.5 and 9.4 mV) around flips at −152.7 and +155.6 mV of input, that is −151.0 and +153.9 mV of residue with t = 0.989 (build/lead/sw_dly_tt). The converter's windows are 1.16 to 1.20 times the bench's, within a quarter, at the sweep's resolution of 1 LSB. Cycle 1 is decided in the transfer configuration, whose output impedance is lower than in amplify, while the bench models the amplify phase of cycles 2 to 12.
+**Stray first flag at ff_cold.** The first conversion of the convert bench at ff_cold flagged comparator 2 at the nominal +151.5 mV, about 3 mV below its window, and the same input converted again was not flagged (CI run of 1782bf8 and build/lead/cv3_ff_cold). The tester's 1 mV steps back towards the window each used up one of its three retries, so the window at +154.5 mV was found with none left. Unflagged probes on the way in no longer count as retries (tests/test_tester.py, stray first flag). Why the first conversion after the settled start flags there is not explained yet.
+
+**Windows in the converter.** The converter's first-cycle windows were 1.6 times the window bench's and lay 30 mV outward (build/lead/sweep3_tt: trip points −172.3 and +175.9 mV, 10 and 9 flagged inputs 1 LSB apart, against −140.9 and +143.8 mV and 2Vp of 7.2 and 6.5 mV on the bench, build/lead/win_tt). Scratch copies of the core split it: with the sub-ADC on ideal static residues, or on a track-and-hold of the amplifier's outputs taken at the clock edge, the trip point was the bench's, and on buffered copies that carried the residue's waveform but took no kickback it was about −155 mV. Three causes were found and mended. The slowest decisions resolved while the MDAC left phase 2 (Strobe ahead of the phases, above); with the phases 2 ns behind the strobe the trip points came to −151.3 and +155.8 mV with 7 and 8 flagged inputs (scratch copy with the delay in the clock generator). The bench drove each side through half of the amplifier's arm: its AC run forces ±0.5 A, so the output difference is already one side's arm, and halving it made the source twice as stiff against the comparators' kick. The bench's source was also fitted in phase 1 (719 Ω at 1 MHz), while the comparators now decide in phase 2 (1421 Ω). The kick matters because it is mostly common mode: in the converter the residue's common mode drops by about 12 mV for a nanosecond after the strobe (waveforms of a scratch converter run at tt), which weakens the signal pair against the reference pair and moves both trip points outward. After the fixes, in the CI run of commit 4301160, the bench at tt centres the windows at −149.3 and +152.4 mV of residue with Vp of 3.76 and 3.69 mV (Vr trimmed to 3.844 mV, sub-ADC extracted), and the sweep at Vr = 3.8 mV flags 7 and 6 inputs 1 LSB apart (about 8.2 and 7.0 mV) around flips at −152.7 and +155.6 mV of input, that is −151.0 and +153.9 mV of residue with t = 0.989. The converter's windows are 1.09 and 0.95 times the bench's, within a quarter, at the sweep's resolution of 1 LSB. Cycle 1 is decided in the transfer configuration, whose output impedance is lower than in amplify, while the bench models the amplify phase of cycles 2 to 12.
 
 **Flip point inside the window.** The comparators' own decisions inside a window are replaced by R, and in the converter they fell almost all one way, so their flip sat at one edge of the window and flags 6.5 mV from it counted as misses. The sweep now places the flip between the unflagged decisions, which are the ones the converter uses, and counts a flag as a miss when it lies more than 6 mV from that point.
 
