@@ -32,28 +32,30 @@ The window fit is a maximum-likelihood fit of a rectangle blurred by Gaussian no
 
 ### Results
 
-Schematic, nominal sample. Vr is the trimmed VRP − VRN at the bench's pins, which sit behind 50 Ω.
+Extracted sub-ADC, nominal sample, CI run of commit 4301160. Vr is the trimmed difference of the VRP and VRN sources, whose pins sit behind 50 Ω.
 
-| Corner | Run | Vr trim (mV) | Vp comparator 1 (mV) | Vp comparator 2 (mV) | 2Vp (mV) | Decisions | Transient CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | build/w9_tt | 1.031 | 3.887 | 3.581 | 7.773 | 235 | 45.0 |
-| ss_cold | build/mm2_ss_cold (nominal run) | 1.313 | 3.249 | 3.122 | 6.499 | 244 | 50.7 |
-| ss_hot | build/w9_ss_hot | 1.313 | 3.004 | 2.941 | 6.008 | 244 | 47.7 |
-| ff_cold | build/w9_ff_cold | -0.562 | 3.740 | 3.673 | 7.481 | 249 | 46.8 |
-| ff_hot | build/w9_ff_hot | 0.150 | 3.566 | 3.426 | 7.133 | 226 | 40.2 |
+| Corner | Vr trim (mV) | Vp comparator 1 (mV) | Vp comparator 2 (mV) | 2Vp (mV) | Decisions | Transient CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 3.844 | 3.758 | 3.692 | 7.516 | 299 | 79.9 |
+| ss_cold | 4.838 | 3.855 | 4.108 | 8.217 | 274 | 77.6 |
+| ss_hot | 5.050 | 2.899 | 3.025 | 6.051 | 274 | 74.0 |
+| ff_cold | 2.875 | 4.697 | 3.831 | 9.394 | 274 | 73.1 |
+| ff_hot | 2.940 | 3.082 | 3.064 | 6.165 | 249 | 63.6 |
 
-The CPU times were taken with three or four other ngspice runs on the machine. The amplifier's AC run adds about 0.5 s. At tt the run takes 45 CPU-seconds, at the limit that the CI budget allows it. Most of the cost is the tightened charge tolerance (about 0.18 s a decision), which the window needs. Over the 42 mismatch runs the transient averaged 49 CPU-seconds, and one sample that needed extra edge passes took 79.
+The CPU times come from CI, with the other benches running beside the window bench. The amplifier's AC run adds about 0.4 s. Most of the cost is the tightened charge tolerance (about 0.27 s a decision at tt in that run), which the window needs; the trim's fine counts of 12 decisions a comparator add about 40 decisions a run.
 
 ### Mismatch
 
-Twenty fixed-seed samples at each slow corner, schematic, every sample measured.
+Twenty fixed-seed samples at each slow corner, extracted sub-ADC, CI run of commit 4301160, every sample measured.
 
-| Corner | Run | 2Vp (mV) | Smallest Vp (mV) | Samples with 2Vp ≤ 8 mV | Vr trim (mV) |
-|---|---|---|---|---|---|
-| ss_cold | build/mm2_ss_cold | 4.58 to 10.50 | 2.10 (sample 17) | 13 of 20 | -12.75 to 14.69 |
-| ss_hot | build/mm2_ss_hot | 1.88 to 8.92 | 0.92 (sample 20) | 12 of 20 | -12.75 to 14.75 |
+| Corner | 2Vp (mV) | Smallest Vp (mV) | Samples with 2Vp ≤ 8 mV | Vr trim (mV) |
+|---|---|---|---|---|
+| ss_cold | 5.07 to 13.15 | 2.31 (sample 17) | 8 of 20 | -8.66 to 21.64 |
+| ss_hot | 2.02 to 10.10 | 0.78 (sample 10) | 14 of 20 | -8.78 to 20.70 |
 
-No window closed, and every sample meets 2Vp ≤ 14 mV. The trimmed Vr spreads with a standard deviation of 8.9 mV at the pins, so the replica's offset is about 6.6 mV rms at its input. After the trim, the mean Vp of a sample is 3.54 ± 0.82 mV (mean ± standard deviation) at ss_cold and 3.11 ± 0.91 mV at ss_hot. The two comparators of one sample agree within about 1.5 mV, and most of the spread is common to both. The trim holds Vp near 3.5 mV at 27 °C, but the replica's offset, although its mismatch draw is the same at every temperature, moves with temperature. Sample 20 shows it most: Vp 5.25 and 4.65 mV at ss_cold, 0.94 and 0.92 mV at ss_hot, from one trim of 14.1 to 14.4 mV. A replica of lower offset (larger M, or larger input devices) would shrink this drift in proportion, and so would a trim at the corner's temperature, which the tester procedure does not make.
+Sample 10 spans the row from end to end: 2Vp of 13.15 mV at −40 °C and Vp of 0.78 and 1.01 mV at 125 °C from one trim at 27 °C, so its replica's offset moves about 6 mV against its slices between the two ends.
+
+No window closed, and every sample meets 2Vp ≤ 14 mV. The trim holds Vp near 3.5 mV at 27 °C for the narrower of a sample's two windows, but the replica's offset, although its mismatch draw is the same at every temperature, moves with temperature against the slices', and more so since the bench drives the slices through the amplifier's full arm in phase 2. The first landing's figures of this section (schematic, hold-phase source) are superseded by the table above.
 
 An earlier bench revision with weaker skewed inverters (NMOS 1.5/0.15, PMOS 0.42/1) gave comparators of one sample Vp up to 2.6 times apart at ss_cold (build/mm_ss_cold). Their slow rising edges turned current mismatch into delay mismatch between the slices.
 
