@@ -55,7 +55,7 @@ Twenty fixed-seed samples at each slow corner, extracted sub-ADC, CI run of comm
 
 Sample 10 spans the row from end to end: 2Vp of 13.15 mV at −40 °C and Vp of 0.78 and 1.01 mV at 125 °C from one trim at 27 °C, so its replica's offset moves about 6 mV against its slices between the two ends.
 
-No window closed, and every sample meets 2Vp ≤ 14 mV. The trim holds Vp near 3.5 mV at 27 °C for the narrower of a sample's two windows, but the replica's offset, although its mismatch draw is the same at every temperature, moves with temperature against the slices', and more so since the bench drives the slices through the amplifier's full arm in phase 2. The first landing's figures of this section (schematic, hold-phase source) are superseded by the table above.
+No window closed, and every sample meets 2Vp ≤ 14 mV. The trim holds Vp near 3.5 mV at 27 °C for the narrower of a sample's two windows, but the replica's offset, although its mismatch draw is the same at every temperature, moves with temperature against the slices', and more so since the bench drives the slices through the amplifier's full arm in phase 2. A replica of lower offset (larger M, or larger input devices) would shrink this drift in proportion, and so would a trim at the corner's temperature, which the tester procedure does not make.
 
 An earlier bench revision with weaker skewed inverters (NMOS 1.5/0.15, PMOS 0.42/1) gave comparators of one sample Vp up to 2.6 times apart at ss_cold (build/mm_ss_cold). Their slow rising edges turned current mismatch into delay mismatch between the slices.
 
