@@ -334,3 +334,24 @@ are below.
      - None. The change left it as it was; the bottom-plate order rests on the early copies,
        which lead by 0.34 to 0.71 ns at every corner.
      - function_corners and code_step at ff_cold and ff_hot
+
+Later findings
+--------------
+
+Findings filed as issues after the reviews above, each with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 34 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The README gave no pin levels and no Vr range; a sunk IBIAS or a Vr source stopping at
+       zero fails the converter.
+     - medium
+     - README: pin-level table; Vr adjustable from −30 to +30 mV.
+     - benches' sources; window trim's search

@@ -71,6 +71,20 @@ The project needs these tools, all of which are on the machine that CI runs on:
 | KLayout | The kit's DRC deck and the layout plot |
 | Python 3 with numpy, scipy, pytest and matplotlib | The benches' measurement code, the tester procedure in `pigmet/` and the plots |
 
+### Pin levels
+
+The benches and the sign-off hold the pins at these levels (the start-up bench ramps the supply, bias and common modes up to them from zero in 1 µs), and no figure above was measured at other levels:
+
+| Pin | Level |
+|---|---|
+| VDD | 1.62 to 1.98 V, 1.8 V typical |
+| VREFP, VREFN | 1.10 V and 0.50 V (differential full scale ±0.6 V) |
+| VCM | 0.80 V, the common mode of the input and of the residue |
+| VCMI | 0.50 V, the common mode of the amplifier's summing nodes |
+| IBIAS | 10 µA sourced into the pin, which feeds the amplifier's NMOS mirror; a sink leaves the amplifier unbiased |
+| VRP, VRN | centred on VCM, VRP − VRN = Vr, which the tester trims (step 1 below) and which may be negative |
+| CLK | 20 MHz, 50 % duty, 12 cycles a conversion |
+
 You run the checks with the project's test command:
 
 ```
@@ -95,7 +109,7 @@ With TEST high, every flag takes FORCE_R as its R, and the raw decisions of each
 
 The procedure in `pigmet/tester.py` works as follows:
 
-1. Vr is trimmed at 27 °C and 1.62 V so that the flag count either side of each trip point gives Vp near 3.5 mV (the window bench carries this step out on the sub-ADC).
+1. Vr is trimmed at 27 °C and 1.62 V so that the flag count either side of each trip point gives Vp near 3.5 mV (the window bench carries this step out on the sub-ADC). Vr must be adjustable in both signs, VRN above VRP for a negative Vr, over the −30 to +30 mV that the window bench's trim searches; the 40 mismatch samples at ss_cold and ss_hot of the CI run of 4301160 (extracted sub-ADC) trimmed to −8.78 to +21.64 mV.
 2. Each first-cycle window is found from the raw outputs. A probe starts at the nominal input, steps outwards by 3, 6, 12 and 24 mV up to ±42 mV on the side that the comparator's own decision points to, and bisects to 0.5 mV. A probe that is not flagged is cut after cycle 1.
 3. The flagged input is converted with FORCE_R at 1 and at 0. If either conversion is not flagged in cycle 1, the input moves 1 mV towards the trip point and is probed again, because near a window's edge the flag follows the conversion's history by a millivolt or more. A flagged probe is paired again; the search gives up after three failed pairs or six unflagged probes on the way in. The code with R = 1 less the code with R = 0 is the foreground β.
 4. G is solved so that the mean β of the pairs at both thresholds is zero, with each code rebuilt as Σ S(k)·G^−k.
