@@ -133,7 +133,7 @@ A conversion of the whole converter took 14 to 17 CPU-s with the extracted sub-A
 
 The conversion counts are those printed in the CI run of commit 4301160. The three benches simulated 102.7 conversions, and at most 149 at their limits, against the 180 allowed. The window bench took 63.6 to 79.9 CPU-s of transient at the five corners and 63.6 to 148.2 CPU-s over all its runs in that CI run, trim included; it runs at five corners, 40 mismatch samples, three corners of the sub-ADC's own configuration and the planted flag swap.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1054 s of wall time and 7326 CPU-s, 122.1 CPU-minutes, on commit 4301160, which `.ci/run` prints at its end. On a 2-core machine it would take about 61 minutes if the work divided evenly between the cores, an estimate that was not measured.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1054 s of wall time and 7326 CPU-s, 122.1 CPU-minutes, on commit 4301160, which `.ci/run` prints at its end. On a 2-core machine it would take about 61 minutes if the work divided evenly between the cores, an estimate that was not measured. The next clean-clone run, on commit 347d903 (a README change only) on another machine of the same kind, took 2770 s of wall time and 19174 CPU-s, 319.6 CPU-minutes, over the 180 allowed: its benches made the same decisions and conversions with the same figures, but each transient took about 2.1 to 2.6 times the CPU time (window bench at tt: 299 decisions in 170.4 CPU-s against 79.9). The excess is on the pending list.
 
 ## Documents
 
