@@ -82,7 +82,7 @@ The benches and the sign-off hold the pins at these levels (the start-up bench r
 | VCM | 0.80 V, the common mode of the input and of the residue |
 | VCMI | 0.50 V, the common mode of the amplifier's summing nodes |
 | IBIAS | 10 µA sourced into the pin, which feeds the amplifier's NMOS mirror; a sink leaves the amplifier unbiased |
-| VRP, VRN | centred on VCM, VRP − VRN = Vr, which the tester trims (step 1 below) and which may be negative |
+| VRP, VRN | centred on VCM, VRP − VRN = Vr, which the tester trims over both signs (step 1 below) |
 | CLK | 20 MHz, 50 % duty, 12 cycles a conversion |
 
 You run the checks with the project's test command:
@@ -133,7 +133,7 @@ A conversion of the whole converter took 14 to 17 CPU-s with the extracted sub-A
 
 The conversion counts are those printed in the CI run of commit 4301160. The three benches simulated 102.7 conversions, and at most 149 at their limits, against the 180 allowed. The window bench took 63.6 to 79.9 CPU-s of transient at the five corners and 63.6 to 148.2 CPU-s over all its runs in that CI run, trim included; it runs at five corners, 40 mismatch samples, three corners of the sub-ADC's own configuration and the planted flag swap.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1054 s of wall time and 7326 CPU-s, 122.1 CPU-minutes, on commit 4301160, which `.ci/run` prints at its end. On a 2-core machine it would take about 61 minutes if the work divided evenly between the cores, an estimate that was not measured. The next clean-clone run, on commit 347d903 (a README change only) on another machine of the same kind, took 2770 s of wall time and 19174 CPU-s, 319.6 CPU-minutes, over the 180 allowed: its benches made the same decisions and conversions with the same figures, but each transient took about 2.1 to 2.6 times the CPU time (window bench at tt: 299 decisions in 170.4 CPU-s against 79.9). The excess is on the pending list.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1054 s of wall time and 7326 CPU-s, 122.1 CPU-minutes, on commit 4301160, which `.ci/run` prints at its end. On a 2-core machine it would take about 61 minutes if the work divided evenly between the cores, an estimate that was not measured. The next clean-clone run, on commit 347d903 (a README change only) on this session's machine, took 2770 s of wall time and 19174 CPU-s, 319.6 CPU-minutes, over the 180 allowed: its benches simulated the same conversions and gave the same figures, but the run took 2.6 times the CPU time, and the window bench at tt 2.1 times (299 decisions in 170.4 CPU-s against 79.9). The excess is on the pending list.
 
 ## Documents
 
